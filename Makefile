@@ -1,0 +1,55 @@
+# ============================================================
+# Makefile -- netlists, logic, tests and runs of the modulator
+# ============================================================
+
+PYTHON   ?= build/venv/bin/python
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(patsubst xschem/src/%.cell,%,$(wildcard xschem/src/*.cell))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist schematics rtl venv test run clean
+.SECONDARY:
+
+all: netlist rtl
+
+# ------------------------------------------------------------ schematics and netlists
+# The .sch files are typed out by gen_sch.py from the cell lists and committed.
+schematics: $(patsubst %,xschem/%.sch,$(CELLS))
+
+xschem/%.sch: xschem/src/%.cell xschem/gen_sch.py
+	python3 xschem/gen_sch.py $*
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------ logic
+rtl: build/rtl/dsm_ctrl.vvp
+
+build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------ python
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------ one modulator run at tt
+run: netlist rtl venv
+	signoff sim signoff/dsm.toml mod_dc --corner tt
+	$(PYTHON) python/plot_run.py build/signoff/dsm.sim.mod_dc build/run/mod_dc_tt.png
