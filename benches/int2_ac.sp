@@ -1,0 +1,214 @@
+* int2_ac -- second integrator loop gains, held in the integrating phase
+
+* ---------------------------------------------------------- supply
+vdd      vdd_s   0        {vdd}
+rvdd     vdd_s   vdd      1
+
+* ---------------------------------------------------------- phases held in p2
+vp1      p1_s    0        0
+vp1b     p1b_s   0        {vdd}
+vp1d     p1d_s   0        0
+vp1db    p1db_s  0        {vdd}
+vp2      p2_s    0        {vdd}
+vp2b     p2b_s   0        0
+vp2d     p2d_s   0        {vdd}
+vp2db    p2db_s  0        0
+vrst     rst_s   0        0
+rp1      p1_s    p1       50
+rp1b     p1b_s   p1b      50
+rp1d     p1d_s   p1d      50
+rp1db    p1db_s  p1db     50
+rp2      p2_s    p2       50
+rp2b     p2b_s   p2b      50
+rp2d     p2d_s   p2d      50
+rp2db    p2db_s  p2db     50
+rrst     rst_s   rst      50
+
+* ---------------------------------------------------------- bias stand-ins
+inb      vdd     nb       10u
+rnb      vdd     nb       10meg
+xdnb     nb      nb       0    0    sky130_fd_pr__nfet_01v8     W=4 L=1   nf=1
+ipb      pb      0        10u
+rpb      pb      0        10meg
+xdpb     pb      pb       vdd  vdd  sky130_fd_pr__pfet_01v8     W=8 L=1   nf=2
+iv1cm    vdd     v1cm     5u
+rv1cm    vdd     v1cm     10meg
+xdv1     v1cm    v1cm     0    0    sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1
+vvcm     vcm_s   0        0.9
+rvcm     vcm_s   vcm      1k
+
+* ---------------------------------------------------------- first integrator stand-in
+vx1p     x1p_s   0        0.9
+vx1n     x1n_s   0        0.9
+rx1p     x1p_s   x1p      100
+rx1n     x1n_s   x1n      100
+
+* ---------------------------------------------------------- device under test
+xdut     x1p x1n vcm v1cm x2p x2n rst p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd 0  dsm_int2
+
+* summer x2 units and wiring
+xclp     x2p     0        sky130_fd_pr__cap_mim_m3_1  W=4.9 L=4.9 MF=1
+xcln     x2n     0        sky130_fd_pr__cap_mim_m3_1  W=4.9 L=4.9 MF=1
+cwlp     x2p     0        10f
+cwln     x2n     0        10f
+
+* ---------------------------------------------------------- DC paths
+* Each output reaches its own virtual ground 0.9 V below it, so the input
+* pair sits at its operating common mode near vss.
+lfbp     x2p     fbp      1g
+lfbn     x2n     fbn      1g
+vfbp     fbp     xdut.vgp 0.9
+vfbn     fbn     xdut.vgn 0.9
+
+* The CMFB servo is filtered below a microhertz so that it closes at DC only.
+bsrv     srv     0        v = v(pb) + 10*((v(x2p) + v(x2n))/2 - 0.9)
+rsrv     srv     srvf     1meg
+csrv     srvf    0        1
+lsrv     srvf    xdut.xota.cmc  1g
+
+* ---------------------------------------------------------- loop injection
+* A current across a break resistor is a series voltage of i R; a current
+* into its far node is the current injection.
+ivp      xdut.xota.d2p   x2p              dc 0 ac 0
+ivn      xdut.xota.d2n   x2n              dc 0 ac 0
+iip      0               x2p              dc 0 ac 0
+iin      0               x2n              dc 0 ac 0
+iv1      xdut.xota.cmd   xdut.xota.cmg    dc 0 ac 0
+ii1      0               xdut.xota.cmg    dc 0 ac 0
+
+* copy of the break resistor, read as an impedance
+rcal     cal     0        sky130_fd_pr__res_generic_m1 W=1 L=8
+ical     0       cal      dc 0 ac 1
+
+.control
+op
+strcmp noop $curplot const
+if $noop = 0
+  echo "Error: int2_ac operating point did not converge"
+  quit 1
+end
+
+* operating point in the linear range
+* A fallback transient op can still land off the intended point, so the
+* op-amp's own nodes are checked before any loop gain is believed.
+let vgcm  = (v(xdut.vgp) + v(xdut.vgn))/2
+let vtail = v(vdd) - v(xdut.xota.ts)
+let vocm  = (v(x2p) + v(x2n))/2
+let v1err = (v(xdut.xota.o1p) + v(xdut.xota.o1n))/2 - v(v1cm)
+if abs(vocm - 0.9) > 0.05 | abs(v1err) > 0.05 | vtail < 0.1
+  echo "Error: int2_ac operating point is off its linear range"
+  quit 1
+end
+echo "vg_cm_v = $&vgcm"
+echo "tail_vsd_v = $&vtail"
+
+* differential loop
+alter ivp acmag = 1
+alter ivn acmag = 1
+alter ivn acphase = 180
+ac dec 20 10 1g
+alter ivp acmag = 0
+alter ivn acmag = 0
+alter iip acmag = 1
+alter iin acmag = 1
+alter iin acphase = 180
+ac dec 20 10 1g
+alter iip acmag = 0
+alter iin acmag = 0
+
+* output common-mode loop
+alter ivp acmag = 1
+alter ivn acmag = 1
+alter ivn acphase = 0
+ac dec 20 10 1g
+alter ivp acmag = 0
+alter ivn acmag = 0
+alter iip acmag = 1
+alter iin acmag = 1
+alter iin acphase = 0
+ac dec 20 10 1g
+alter iip acmag = 0
+alter iin acmag = 0
+
+* first-stage common-mode loop
+alter iv1 acmag = 1
+ac dec 20 10 1g
+alter iv1 acmag = 0
+alter ii1 acmag = 1
+ac dec 20 10 1g
+
+* loop gains, T = (Tv Ti - 1)/(Tv + Ti + 2)
+let rb     = ac2.v(cal)
+let tv     = -(ac1.v(xdut.xota.d2p) - ac1.v(xdut.xota.d2n))/(ac1.v(x2p) - ac1.v(x2n))
+let id     = ((ac2.v(x2p) - ac2.v(xdut.xota.d2p)) - (ac2.v(x2n) - ac2.v(xdut.xota.d2n)))/rb
+let ti     = id/(2 - id)
+let tdm    = (tv*ti - 1)/(tv + ti + 2)
+let tv     = -(ac3.v(xdut.xota.d2p) + ac3.v(xdut.xota.d2n))/(ac3.v(x2p) + ac3.v(x2n))
+let id     = ((ac4.v(x2p) - ac4.v(xdut.xota.d2p)) + (ac4.v(x2n) - ac4.v(xdut.xota.d2n)))/rb
+let ti     = id/(2 - id)
+let tcm    = (tv*ti - 1)/(tv + ti + 2)
+let tv     = -ac5.v(xdut.xota.cmd)/ac5.v(xdut.xota.cmg)
+let id     = (ac6.v(xdut.xota.cmg) - ac6.v(xdut.xota.cmd))/rb
+let ti     = id/(1 - id)
+let tcm1   = (tv*ti - 1)/(tv + ti + 2)
+
+* op-amp gain at its own pins
+let aol    = (ac1.v(xdut.xota.d2p) - ac1.v(xdut.xota.d2n))/(ac1.v(xdut.vgp) - ac1.v(xdut.vgn))
+let gain   = db(aol[0])
+echo "gain_db = $&gain"
+
+* phase margins at the first unity crossing
+let n      = length(tdm)
+let loops  = vector(3)
+let pm     = vector(3)
+let fc     = vector(3)
+let sign   = vector(3)
+let j      = 0
+while j < 3
+  if j = 0
+    let t = tdm
+  end
+  if j = 1
+    let t = tcm
+  end
+  if j = 2
+    let t = tcm1
+  end
+  let tm = mag(t)
+  let tp = cph(t)*180/pi
+  let sign[j] = -1
+  if real(t[0]) > 0
+    let sign[j] = 1
+  end
+  let pm[j] = -1000
+  let k = 0
+  while k < n - 1
+    if tm[k] >= 1
+      if tm[k+1] < 1
+        let x = ln(tm[k])/(ln(tm[k]) - ln(tm[k+1]))
+        let pm[j] = 180 + tp[k] + x*(tp[k+1] - tp[k])
+        let fc[j] = real(frequency[k])*(real(frequency[k+1])/real(frequency[k]))^x
+        break
+      end
+    end
+    let k = k + 1
+  end
+  if pm[j] = -1000
+    echo "Error: int2_ac loop $&j has no unity-gain crossing"
+    quit 1
+  end
+  let j = j + 1
+end
+let pmdm  = pm[0]
+let pmcm  = pm[1]
+let pmcm1 = pm[2]
+let sgcm  = sign[1]
+let sgcm1 = sign[2]
+echo "pm_deg = $&pmdm"
+echo "cm_pm_deg = $&pmcm"
+echo "cm1_pm_deg = $&pmcm1"
+echo "cm_sign = $&sgcm"
+echo "cm1_sign = $&sgcm1"
+
+.endc
+.end

@@ -1,0 +1,89 @@
+* ============================================================
+* dsm_int2.spice -- second integrator, k2 = 0.7
+* ============================================================
+
+.include ../build/xschem/dsm_ota2.spice
+.include ../build/xschem/dsm_int2_inv.spice
+.include ../build/xschem/dsm_tg.spice
+.include ../build/xschem/dsm_swn.spice
+
+.subckt dsm_int2 x1p x1n vcm v1cm x2p x2n rst
++ p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd vss
+
+* sampling capacitors, P side
+* The top plate (c0) faces the virtual ground, the bottom plate the driven nodes.
+xcs2p_1  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_2  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_3  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_4  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_5  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_6  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2p_7  tpp  bpp  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+
+* sampling capacitors, N side
+xcs2n_1  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_2  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_3  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_4  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_5  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_6  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xcs2n_7  tpn  bpn  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+
+* integrating capacitors, P side
+xci2p_1  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_2  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_3  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_4  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_5  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_6  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_7  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_8  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_9  vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2p_10 vgp  x2p  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+
+* integrating capacitors, N side
+xci2n_1  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_2  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_3  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_4  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_5  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_6  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_7  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_8  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_9  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+xci2n_10 vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
+
+* top-plate switches
+xsp1     tpp  vss  p1   vss             dsm_swn
+xsn1     tpn  vss  p1   vss             dsm_swn
+xsp2     tpp  vgp  p2   vss             dsm_swn
+xsn2     tpn  vgn  p2   vss             dsm_swn
+
+* bottom-plate switches
+* In p2d both bottom plates go to vcm, which restores the virtual-ground
+* common mode to vss every cycle.
+xsp3     bpp  x1p  p1d  p1db  vdd  vss  dsm_tg
+xsn3     bpn  x1n  p1d  p1db  vdd  vss  dsm_tg
+xsp4     bpp  vcm  p2d  p2db  vdd  vss  dsm_tg
+xsn4     bpn  vcm  p2d  p2db  vdd  vss  dsm_tg
+
+* reset
+xinv     rst  rstb vdd  vss             dsm_int2_inv
+xrst1    x2p  x2n  rst  rstb  vdd  vss  dsm_tg
+xrst2    vgp  vss  rst  vss             dsm_swn
+xrst3    vgn  vss  rst  vss             dsm_swn
+
+* op-amp
+xota     vgp vgn x2p x2n vcm v1cm nb pb p1 p1b p2 p2b vdd vss  dsm_ota2
+
+* wire loads
+cwtp     tpp  vss  3f    $ estimated wire load
+cwtn     tpn  vss  3f    $ estimated wire load
+cwbp     bpp  vss  3f    $ estimated wire load
+cwbn     bpn  vss  3f    $ estimated wire load
+cwgp     vgp  vss  3f    $ estimated wire load
+cwgn     vgn  vss  3f    $ estimated wire load
+cwxp     x2p  vss  10f   $ estimated wire load
+cwxn     x2n  vss  10f   $ estimated wire load
+
+.ends dsm_int2
