@@ -43,23 +43,30 @@ cdout  dout    0      5f
 
 * ---------------------------------------------------------- analysis
 .save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1)
-+     v(xdut.xint1.vgp) v(xdut.xint1.vgn) i(vvdd) i(vrefp) i(vrefn) v(ibias)
-.tran 1n {288*tclk + 20n}
++     v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(vdd_s) i(vvdd) i(vrefp) i(vrefn) v(ibias)
+.tran 10n {288*tclk + 20n}
 
 * ---------------------------------------------------------- measures
-* Power over cycles 33 to 288, from the supply, both references and ibias.
-.meas tran power_mw avg par('-(v(vdd_s)*i(vvdd) + 1.4*i(vrefp) + 0.4*i(vrefn)) * 1e3 + v(ibias)*10u*1e3')
-+     from={32*tclk + 10n} to={288*tclk + 10n}
 .meas tran vgp_min min v(xdut.xint1.vgp) from={32*tclk} to={288*tclk}
 .meas tran vgn_min min v(xdut.xint1.vgn) from={32*tclk} to={288*tclk}
-.meas tran vg_min_v param='min(vgp_min, vgn_min)'
+.meas tran vg_min_v param='vgp_min < vgn_min ? vgp_min : vgn_min'
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+
+* power over cycles 33 to 288, from the supply, both references and ibias
+let supply_w = -(v(vdd_s)*i(vvdd) + 1.4*i(vrefp) + 0.4*i(vrefn)) + 10u*v(ibias)
+meas tran supply_avg avg supply_w from=15.635u to=140.635u
+let power_mw = supply_avg*1e3
+echo "power_mw = $&power_mw"
+
 wrdata mod_dc.txt v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.p1)
+
+* A batch run would simulate the deck's .tran once more after the control block.
+quit
 .endc
 
 .end

@@ -47,7 +47,7 @@ cdout  dout    0      5f
 * ---------------------------------------------------------- analysis
 .save v(clk) v(dout) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 +     v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn)
-.tran 1n {96*tclk + 20n}
+.tran 10n {96*tclk + 20n}
 
 .control
 set wr_singlescale
@@ -56,6 +56,9 @@ option numdgt=7
 run
 wrdata mod_startup.txt v(clk) v(dout) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn)
+
+* A batch run would simulate the deck's .tran once more after the control block.
+quit
 .endc
 
 .end

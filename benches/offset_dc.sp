@@ -56,7 +56,9 @@ xclp   x1p     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
 xcln   x1n     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
 
 * ---------------------------------------------------------- analysis
+* The output CMFB holds no charge at power-up, so its control node starts at pb.
+.ic v(xint1.xota.cmc)=0.63
 .save v(x1p) v(x1n)
-.tran 1n {20.5*tclk + 20n}
+.tran 10n {20.5*tclk + 20n}
 
 .end

@@ -22,9 +22,9 @@ WINDOW_CYCLES = 16
 BITS = 5
 UNTRIMMED_CODE = 16
 
-# A higher code sinks more of the trim current from trimp, which reads as a
-# higher input-referred offset on the bench.
-SLOPE = +1
+# A higher code sinks more of the trim current from trimp, which this bench
+# reads as a lower offset (about -1 mV a code).
+SLOPE = -1
 
 
 def deck_text(header, netlist):

@@ -50,12 +50,13 @@ xbvalid valid_int vss vss vdd vdd valid                                   sky130
 xbrst   rst_int   vss vss vdd vdd rst                                     sky130_fd_sc_hd__buf_2
 
 * The bridges stand for the logic's own input and output stages, so their
-* thresholds and edges follow the supply and their delays are a gate's.
+* thresholds and edges follow the supply and their delays are a gate's. The
+* logic's delay is a flip-flop's clock to output.
 .model dsm_ctrl_in  adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p)
 .model dsm_ctrl_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 +                               t_rise=200p t_fall=200p)
 .model dsm_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_ctrl.vvp"]
-+                               delay=100p
++                               delay=500p
 
 * ---------------------------------------------------------- wire loads
 * estimated top-level routing between the blocks

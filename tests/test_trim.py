@@ -36,7 +36,7 @@ class FakeSession:
         if name == self.drop:
             raise SimulationError(f"ngspice has no real vector {name}")
         code = sum(int(self.params.get(f"b{bit}", 0)) << bit for bit in range(5))
-        offset = (self.offset_at_mid_mv + self.lsb_mv * (code - 15.5)) * 1e-3
+        offset = (self.offset_at_mid_mv + trim.SLOPE * self.lsb_mv * (code - 15.5)) * 1e-3
         time = np.linspace(0, 21 * trim.PERIOD, 4001)
         phase = (time - trim.CLOCK_DELAY) / trim.PERIOD
         cycles = np.clip(np.floor(phase - 0.6) - trim.RESET_CYCLES + 1, 0, None)
@@ -47,14 +47,14 @@ class FakeSession:
 def test_offset_of_a_known_drift():
     bench = trim.OffsetBench(FakeSession(offset_at_mid_mv=-3.5))
     # code 16 is half an LSB above the middle
-    assert bench.offset(16) == pytest.approx(-3.0, abs=1e-6)
-    assert bench.offset(31) == pytest.approx(12.0, abs=1e-6)
+    assert bench.offset(16) == pytest.approx(-3.5 + 0.5 * trim.SLOPE, abs=1e-6)
+    assert bench.offset(31) == pytest.approx(-3.5 + 15.5 * trim.SLOPE, abs=1e-6)
 
 
 def test_search_on_the_stand_in_cancels_the_offset():
     bench = trim.OffsetBench(FakeSession(offset_at_mid_mv=-6.2))
     code, offset, trials = sar_trim(bench.offset, trim.BITS, trim.SLOPE)
-    assert code == 22
+    assert code == round(15.5 + 6.2 * trim.SLOPE)
     assert abs(offset) <= 0.5
     assert len(trials) <= 7
 
