@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.measure import MeasurementError, bits_to_levels, bitstream, crossing_times, sample_at, settle_cycles  # noqa: E402
+from dsm.measure import (MeasurementError, bits_to_levels, bitstream, crossing_times, sample_at,  # noqa: E402
+                         settle_cycles, triangular_mean)
 from dsm.wrdata import read_table                                                                          # noqa: E402
 
 PERIOD = 488.28125e-9
@@ -50,7 +51,9 @@ def main():
     bits = bitstream(time, table["v(clk)"], table["v(dout)"], vdd, skew=-PERIOD / 4)
     if bits.size < MEAN_CYCLES:
         raise MeasurementError(f"{bits.size} bits, fewer than {MEAN_CYCLES}")
-    y_mean = float(bits_to_levels(bits[-MEAN_CYCLES:]).mean())
+    # The triangular mean, since a plain mean of 64 bits moves 6% with the
+    # phase of the bit pattern.
+    y_mean = triangular_mean(bits_to_levels(bits[-MEAN_CYCLES:]))
     design = {"ota1 input": 0.9 - vdd / 2, "ota1 output": OUTPUT_CM, "ota2 input": 0.0, "ota2 output": OUTPUT_CM}
     health = [(name, abs(final[name] - design[name]) <= CM_WINDOW) for name in design]
     health.append(("bitstream mean", abs(y_mean - IDEAL) <= IDEAL * MEAN_WINDOW_PCT / 100))
