@@ -59,10 +59,20 @@ offset is 0 with no hysteresis.
 3.2 The quantizer made wrong decisions at inputs of 0.2 to 1 mV (quant).
 Cause: ngspice's default reltol of 1e-3 leaves about 1 mV of numerical error
 on nodes near 0.8 V. Fix: the quant bench sets reltol = 1e-5 and vntol = 1e-8.
-The modulator runs keep the default, since the loop shapes a decision error
-as it does the quantizer's offset.
 
-3.3 The trim LSB moved 13% between corners (trim_dac). Cause: the kit scales
+3.3 In the whole modulator the quantizer took wrong decisions at up to
+0.15 V at the summer, and near the threshold it sat metastable for 8 ns
+(mod_dc, tt, 288 cycles: 11 wrong decisions; x1 reached 0.76 V against the
+ideal loop's 0.30 V). Cause: a strong tail drove the input pair into triode
+within 1 ns, before op and on separated, so the latch started from an almost
+symmetric state that Newton residue decided, and the summer reset in p2 could
+still flip a late decision. Fix: a weak long tail and L = 0.5 um input pair
+that stay saturated through the separation, a lock that blocks the latch's
+set and reset gates once a full-swing output has set it, and reltol = 3e-4 in
+every simulation. The same run then gave 1 wrong decision, at -1.6 mV, and
+x1 peaked at 0.33 V.
+
+3.4 The trim LSB moved 13% between corners (trim_dac). Cause: the kit scales
 corner and mismatch threshold shifts by a device's total width, so a
 many-finger diode did not track its single-finger units. Fix: the reference
 diode is made of separate unit instances.
@@ -88,3 +98,12 @@ device in a deck makes ngspice cut trtol from 7 to 1, which tripled the time
 steps at every clock edge (10 cycles: 5884 time points against 1528 without
 the logic's bridges). Fix: set xtrtol=7 in every simulation, which gives the
 analog part the default trtol.
+
+4.5 mod_dc and mod_startup ran their transient twice. Cause: in batch mode
+ngspice simulates the deck's .tran again after a .control block that already
+ran it. Fix: the control blocks end with quit.
+
+4.6 At reltol 1e-3 the co-simulated logic reported time reversals ("time
+reversal in Icarus Shim VPI", 46 in 50 cycles), which void a run. Cause: the
+analog solver backed up past a time that the logic had already reached. They
+did not occur at reltol 3e-4 in any run of record.
