@@ -115,7 +115,8 @@ The findings of both readings are listed in this table.
      - medium
      - settle_cycles is the run length unless the final output common modes
        lie within 50 mV of 0.9 V, the virtual grounds within 50 mV of their
-       design values, and the mean of y over the last 64 cycles within 5% of
-       0.5.
+       design values, and the triangular mean of y over the last 64 cycles
+       within 5% of 0.5 (a plain mean of 64 bits moves 6% with the pattern's
+       phase).
      - mod_startup; tests/test_measure.py
        (test_never_settling_or_unhealthy_run_gives_its_length).

@@ -69,8 +69,8 @@ symmetric state that Newton residue decided, and the summer reset in p2 could
 still flip a late decision. Fix: a weak long tail and L = 0.5 um input pair
 that stay saturated through the separation, a lock that blocks the latch's
 set and reset gates once a full-swing output has set it, and reltol = 3e-4 in
-every simulation. The same run then gave 1 wrong decision, at -1.6 mV, and
-x1 peaked at 0.33 V.
+every simulation. A 288-cycle run at tt outside CI then gave 1 wrong
+decision, at -1.6 mV, and x1 peaked at 0.33 V.
 
 3.4 The trim LSB moved 13% between corners (trim_dac). Cause: the kit scales
 corner and mismatch threshold shifts by a device's total width, so a

@@ -41,31 +41,43 @@ Icarus through ngspice's d_cosim in the whole-modulator benches.
 ## 2 Results
 
 The table below gives the rows measured so far, all on schematic netlists
-with junction areas and estimated wire loads, from `signoff run
-signoff/dsm.toml` (configuration dsm, kind models). A limit is the
+with junction areas and estimated wire loads, from the CI run of `signoff run
+signoff/dsm.toml` on a clean clone (configuration dsm, kind models, verdict
+SIGNOFF OPEN). A limit is the
 specification's; rows marked "project" are the project's own block budgets.
 Every row and corner not met, and every part not built yet, stands in
 signoff/pending with its reason.
 
 | row | bench | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| function_typ, dc_mean: mean error (%) | mod_dc | at most 1 | 0.073 | 0.097 | 0.145 | 0.291 |
+| function_typ, dc_mean: mean error (%) | mod_dc | at most 1 | 0.073 | 0.073 | 0.121 | 0.315 |
 | power (mW) | mod_dc | at most 1.5, tt | 0.493 | | | |
-| startup: cycles to settle | mod_startup | at most 32 | 11 | 80 | 19 | 18 |
-| ota1_gain (dB) | int1_ac | at least 60 | 79.8 | 79.0 | 81.0 | 79.4 |
+| startup: cycles to settle | mod_startup | at most 32 | 11 | 19 | 20 | 18 |
+| ota1_gain (dB) | int1_ac | at least 60 | 79.8 | 78.9 | 81.0 | 79.4 |
 | ota1_pm (deg) | int1_ac | at least 55 | 91.1 | 95.4 | 98.0 | 86.1 |
 | ota1_cm_pm (deg) | int1_ac | at least 45 | 85.2 | 86.5 | 84.1 | 84.2 |
 | ota2_gain (dB) | int2_ac | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
-| ota2_pm (deg) | int2_ac | at least 55 | 86.6 | 90.8 | 88.0 | 81.1 |
+| ota2_pm (deg) | int2_ac | at least 55 | 86.6 | 91.8 | 88.0 | 82.0 |
 | ota2_cm_pm (deg) | int2_ac | at least 45 | 107.2 | 108.1 | 106.4 | 106.7 |
-| offset_trimmed (mV, worst of 40 samples) | trim | at most 1.5, tt | see 2.1 | | | |
-| vg_min: lowest virtual ground (V), project | mod_dc | at least -0.2 | -0.359 | -0.230 | -0.255 | -0.447 |
+| vg_min: lowest virtual ground (V), project | mod_dc | at least -0.2 | -0.350 | -0.222 | -0.254 | -0.446 |
+
+The project's other block rows (tails, CM loop signs and margins, input TG
+on-resistance, clock timing, quantizer offset and decision time, bias levels,
+trim LSB, summer weights) are met at every corner; build/signoff/dsm/spec/table.md
+of a run lists them.
 
 ### 2.1 Offset and trim
 
-The trim search runs at tt on 40 mismatch samples (trim, tt, signoff run of
-signoff/dsm.toml). One code is about -1 mV of the offset that the DC offset
-bench reads. Figures are filled in from the run of record in section 4.
+The trim search runs at tt on 40 mismatch samples (trim, tt). One code moves
+the offset that the DC offset bench reads by about -1 mV. The table below
+gives its rows.
+
+| row | limit | figure |
+|---|---|---|
+| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.535 |
+| offset_untrimmed: sigma of 40 samples (mV) | reported | 0.696 |
+| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.038 |
+| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | 0.147 |
 
 ### 2.2 Not measured yet
 
@@ -89,9 +101,10 @@ xschemrc, and `make rtl` compiles the logic for d_cosim. CI runs `.ci/run`,
 which builds everything, runs `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending.
 
-A run of mod_dc at tt gives the picture below (doc/mod_dc_tt.png, written
-by `make run` with python/plot_run.py from the mod_dc bench at tt, schematic
-netlists).
+The picture below (doc/mod_dc_tt.png) was drawn by python/plot_run.py, the
+plotter behind `make run`, from the mod_dc run at tt of the CI run above
+(schematic netlists). At the p1 falls x1 peaks near 0.33 V against the ideal
+loop's 0.30 V, and the bitstream mean error is 0.073%.
 
 ![x1, x2 and dout of mod_dc at tt](doc/mod_dc_tt.png)
 
