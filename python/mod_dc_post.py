@@ -9,10 +9,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.measure import MeasurementError, bitstream, dc_mean_error  # noqa: E402
+from dsm.measure import MeasurementError, dc_mean_error, dout_bits  # noqa: E402
 from dsm.wrdata import read_table                                   # noqa: E402
 
-PERIOD = 488.28125e-9
 SETTLE = 32
 COUNT = 256
 IDEAL = 0.5
@@ -23,9 +22,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = read_table(folder / "mod_dc.txt", ["time", "v(clk)", "v(dout)"])
 
-    # dout is read a quarter period before each rising clk edge, which is the
-    # value that the edge replaces, away from the retiming transition
-    bits = bitstream(table["time"], table["v(clk)"], table["v(dout)"], vdd, skew=-PERIOD / 4)
+    bits = dout_bits(table["time"], table["v(clk)"], table["v(dout)"], vdd)
     print(f"cycles = {bits.size}")
     print(f"mean_error_pct = {dc_mean_error(bits, SETTLE, COUNT, IDEAL):.4f}")
 

@@ -7,15 +7,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.measure import (MeasurementError, bits_to_levels, bitstream, crossing_times, sample_at,  # noqa: E402
+from dsm.measure import (MeasurementError, bits_to_levels, crossing_times, dout_bits, sample_at,  # noqa: E402
                          settle_cycles, triangular_mean)
 from dsm.wrdata import read_table                                                                          # noqa: E402
 
-PERIOD = 488.28125e-9
 RAMP_END = 5e-6
 RANGES = {"x1": 0.44, "x2": 0.86}       # op-amp ranges of the ideal loop
 OUTPUT_CM = 0.9
@@ -48,7 +45,7 @@ def main():
     final = {name: float(values[-16:].mean()) for name, values in common_modes.items()}
 
     # health of the final state, so that a loop stuck at a rail cannot pass
-    bits = bitstream(time, table["v(clk)"], table["v(dout)"], vdd, skew=-PERIOD / 4)
+    bits = dout_bits(time, table["v(clk)"], table["v(dout)"], vdd)
     if bits.size < MEAN_CYCLES:
         raise MeasurementError(f"{bits.size} bits, fewer than {MEAN_CYCLES}")
     # The triangular mean, since a plain mean of 64 bits moves 6% with the

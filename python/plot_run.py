@@ -13,10 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.measure import MeasurementError, bitstream, crossing_times, sample_at  # noqa: E402
+from dsm.measure import CLOCK_PERIOD, MeasurementError, crossing_times, dout_bits, sample_at  # noqa: E402
 from dsm.wrdata import read_table                                             # noqa: E402
-
-PERIOD = 488.28125e-9
 
 
 def main(run_folder, picture, vdd=1.8, title="mod_dc at tt"):
@@ -29,7 +27,7 @@ def main(run_folder, picture, vdd=1.8, title="mod_dc at tt"):
     x1 = table["v(xdut.x1p)"] - table["v(xdut.x1n)"]
     x2 = table["v(xdut.x2p)"] - table["v(xdut.x2n)"]
     falls = crossing_times(time, table["v(xdut.p1)"], vdd / 2, rising=False) - 1e-9
-    bits = bitstream(time, table["v(clk)"], table["v(dout)"], vdd, skew=-PERIOD / 4)
+    bits = dout_bits(time, table["v(clk)"], table["v(dout)"], vdd)
 
     # waveforms and per-cycle samples
     figure, axes = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
@@ -39,7 +37,7 @@ def main(run_folder, picture, vdd=1.8, title="mod_dc at tt"):
     axes[1].plot(time * 1e6, x2, lw=0.6, color="0.6")
     axes[1].plot(falls * 1e6, sample_at(time, x2, falls), ".", ms=3)
     axes[1].set_ylabel("x2 (V)")
-    axes[2].step([(k + 1) * PERIOD * 1e6 for k in range(bits.size)], bits, where="post", lw=0.8)
+    axes[2].step([(k + 1) * CLOCK_PERIOD * 1e6 for k in range(bits.size)], bits, where="post", lw=0.8)
     axes[2].set_ylabel("dout")
     axes[2].set_xlabel("time (us)")
     axes[0].set_title(title)

@@ -9,13 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.measure import MeasurementError, offset_mv, sample_at  # noqa: E402
+from dsm.measure import CLOCK_PERIOD as PERIOD, MeasurementError, offset_mv, sample_at  # noqa: E402
 from dsm.ngspice import Session                                 # noqa: E402
 from dsm.search import sar_trim                                 # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset_dc.sp"
-PERIOD = 488.28125e-9
 CLOCK_DELAY = 10e-9
 RESET_CYCLES = 4
 WINDOW_CYCLES = 16

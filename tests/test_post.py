@@ -74,10 +74,6 @@ def test_mod_dc_fails_on_missing_or_garbled_output(tmp_path):
 
 # ------------------------------------------------------------ mod_startup
 
-NODES = ["v(xdut.p1)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
-         "v(xdut.xint1.vgp)", "v(xdut.xint1.vgn)", "v(xdut.xint2.vgp)", "v(xdut.xint2.vgn)"]
-
-
 def startup_table(path, bits, output_cm=0.9, settle_at=10e-6):
     time, clock, dout = clock_and_bits(bits)
     ramp = np.clip((time - 5e-6) / (settle_at - 5e-6), 0, 1)

@@ -4,6 +4,8 @@
 
 import numpy as np
 
+CLOCK_PERIOD = 488.28125e-9
+
 
 class MeasurementError(Exception):
     """A simulation output that cannot give the figure asked for."""
@@ -88,6 +90,13 @@ def bitstream(time, clock, dout, vdd, skew=0.0):
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise MeasurementError("dout is between logic levels at a clock edge")
     return (levels > vdd / 2).astype(int)
+
+
+def dout_bits(time, clock, dout, vdd):
+    """dout as 0/1 at each rising clock edge. dout is read a quarter period
+    before the edge, which is the value that the edge replaces, away from the
+    retiming transition."""
+    return bitstream(time, clock, dout, vdd, skew=-CLOCK_PERIOD / 4)
 
 
 def dc_mean_error(bits, settle, count, ideal):
