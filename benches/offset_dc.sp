@@ -2,6 +2,7 @@
 
 .param tclk=488.28125n
 .param b0=0 b1=0 b2=0 b3=0 b4=1
+.param cmc_ic=0.63
 
 * ---------------------------------------------------------- supply, references and bias
 vvdd   vdd_s   0      {vdd}
@@ -49,7 +50,7 @@ xbias  ibias refp refn nb pb ntrim vcm v1cm vdd 0                         dsm_bi
 xtrim  trim0 trim1 trim2 trim3 trim4 ntrim trimp trimn vdd 0              dsm_trim
 xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0                          dsm_clkgen
 xint1  inp inn refp refn vcm v1cm x1p x1n bit bitb rst
-+      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn nb pb vdd 0             dsm_int1
++      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn pb vdd 0                dsm_int1
 
 * next stage: int2's Cs2 and the summer's x1 caps
 xclp   x1p     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
@@ -57,8 +58,9 @@ xcln   x1n     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
 
 * ---------------------------------------------------------- analysis
 * The output CMFB holds no charge at power-up, so its control node starts at pb.
-.ic v(xint1.xota.cmc)=0.63
-.save v(x1p) v(x1n)
+* The trim procedure sets cmc_ic to the corner's own pb from an operating point.
+.ic v(xint1.xota.cmc)={cmc_ic}
+.save v(x1p) v(x1n) v(pb)
 .tran 10n {20.5*tclk + 20n}
 
 .end

@@ -16,6 +16,7 @@ from dsm.wrdata import read_table                                               
 RAMP_END = 5e-6
 RANGES = {"x1": 0.44, "x2": 0.86}       # op-amp ranges of the ideal loop
 OUTPUT_CM = 0.9
+REFN = 0.4                               # the bench's refn, the Cs1 top-plate reset level
 CM_WINDOW = 0.050
 MEAN_WINDOW_PCT = 5
 MEAN_CYCLES = 64
@@ -51,7 +52,7 @@ def main():
     # The triangular mean, since a plain mean of 64 bits moves 6% with the
     # phase of the bit pattern.
     y_mean = triangular_mean(bits_to_levels(bits[-MEAN_CYCLES:]))
-    design = {"ota1 input": 0.9 - vdd / 2, "ota1 output": OUTPUT_CM, "ota2 input": 0.0, "ota2 output": OUTPUT_CM}
+    design = {"ota1 input": REFN + 0.9 - vdd / 2, "ota1 output": OUTPUT_CM, "ota2 input": 0.0, "ota2 output": OUTPUT_CM}
     health = [(name, abs(final[name] - design[name]) <= CM_WINDOW) for name in design]
     health.append(("bitstream mean", abs(y_mean - IDEAL) <= IDEAL * MEAN_WINDOW_PCT / 100))
 

@@ -37,15 +37,23 @@ class OffsetBench:
         self.session = session
         self.x1_starts = []
 
+    def reset(self, temp):
+        self.session.command("reset")
+        if temp is not None:
+            # a reset brings back the deck's .temp, so the option comes after it
+            self.session.command(f"option temp={temp}")
+
     def offset(self, code, vdd=None, temp=None):
         for bit in range(BITS):
             self.session.command(f"alterparam b{bit}={(code >> bit) & 1}")
         if vdd is not None:
             self.session.command(f"alterparam vdd={vdd}")
-        self.session.command("reset")
-        if temp is not None:
-            # a reset brings back the deck's .temp, so the option comes after it
-            self.session.command(f"option temp={temp}")
+        self.reset(temp)
+
+        # The CMFB control node starts at pb, which the operating point gives.
+        self.session.command("op")
+        self.session.command(f"alterparam cmc_ic={self.session.vector('v(pb)')[0]:.4f}")
+        self.reset(temp)
         self.session.command("run")
 
         time = self.session.vector("time")

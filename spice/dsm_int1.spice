@@ -9,7 +9,7 @@
 .include ../build/xschem/dsm_dacsel.spice
 
 .subckt dsm_int1 inp inn refp refn vcm v1cm x1p x1n bit bitb rst
-+ p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn nb pb vdd vss
++ p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn pb vdd vss
 
 * sampling capacitors, 3 units a side
 xcs1p_1  tp   bp   sky130_fd_pr__cap_mim_m3_1  W=12.9 L=12.9
@@ -52,16 +52,19 @@ xsrnn   bn    refn  dacp  dacpb vdd  vss  dsm_tg
 xsrnp   bn    refp  dacn  dacnb vdd  vss  dsm_tg
 
 * top-plate switches
-xstp1   tp    vss   p1    vss   dsm_swn
-xstn1   tn    vss   p1    vss   dsm_swn
+* The top plates reset to refn rather than vss, which lifts ota1's virtual grounds
+* to refn + 0.9 V - vdd/2 and keeps them above vss when the bottom plates step.
+xstp1   tp    refn  p1    vss   dsm_swn
+xstn1   tn    refn  p1    vss   dsm_swn
 xstp2   tp    vgp   p2    vss   dsm_swn
 xstn2   tn    vgn   p2    vss   dsm_swn
 
 * reset
-* The first-stage outputs are shorted as well, so the op-amp's offset times its
-* first-stage gain cannot drive current through the output short.
-xrsp    vgp   vss   rst   vss   dsm_swn
-xrsn    vgn   vss   rst   vss   dsm_swn
+* The virtual grounds reset to refn, near their working level. The first-stage
+* outputs are shorted as well, so the op-amp's offset times its first-stage gain
+* cannot drive current through the output short.
+xrsp    vgp   refn  rst   vss   dsm_swn
+xrsn    vgn   refn  rst   vss   dsm_swn
 xrso    x1p   x1n   rst   rstb  vdd  vss  dsm_tgl
 xrs1    trimp trimn rst   vss   dsm_swn
 
@@ -69,7 +72,7 @@ xrs1    trimp trimn rst   vss   dsm_swn
 xsel    p2d bit bitb rst dacp dacpb dacn dacnb rstb vdd vss  dsm_dacsel
 
 * op-amp
-xota    vgp vgn x1p x1n trimp trimn vcm v1cm nb pb p1 p1b p2 p2b vdd vss  dsm_ota1
+xota    vgp vgn x1p x1n trimp trimn vcm v1cm pb p1 p1b p2 p2b vdd vss  dsm_ota1
 
 * wire and bottom-plate loads
 * The kit's MIM model has no bottom-plate capacitance, so each bottom plate carries an estimate.

@@ -14,7 +14,7 @@ xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss                       dsm_clk
 
 * ---------------------------------------------------------- loop filter
 xint1  inp inn refp refn vcm v1cm x1p x1n bit bitb rst
-+      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn nb pb vdd vss          dsm_int1
++      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn pb vdd vss             dsm_int1
 xint2  x1p x1n vcm v1cm x2p x2n rst
 +      p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd vss                      dsm_int2
 xsum   inp inn x1p x1n x2p x2n refn sump sumn

@@ -74,11 +74,11 @@ def test_mod_dc_fails_on_missing_or_garbled_output(tmp_path):
 
 # ------------------------------------------------------------ mod_startup
 
-def startup_table(path, bits, output_cm=0.9, settle_at=10e-6):
+def startup_table(path, bits, output_cm=0.9, settle_at=10e-6, refn=0.4):
     time, clock, dout = clock_and_bits(bits)
     ramp = np.clip((time - 5e-6) / (settle_at - 5e-6), 0, 1)
     columns = {"time": time, "v(clk)": clock, "v(dout)": dout, "v(xdut.p1)": clock}
-    common = 0.9 - VDD / 2
+    common = refn + 0.9 - VDD / 2
     for node, level in (("x1p", output_cm), ("x1n", output_cm), ("x2p", output_cm), ("x2n", output_cm),
                         ("xint1.vgp", common), ("xint1.vgn", common), ("xint2.vgp", 0.0), ("xint2.vgn", 0.0)):
         columns[f"v(xdut.{node})"] = level + 0.3 * (1 - ramp)
@@ -99,6 +99,12 @@ def test_startup_stuck_at_a_rail_reads_the_run_length(tmp_path):
     assert values["y_mean_last64"] == pytest.approx(1)
     assert values["settle_cycles"] >= 80
     startup_table(tmp_path / "mod_startup.txt", [1, 1, 1, 0] * 24, output_cm=1.5)
+    assert figures(run("mod_startup_post.py", tmp_path).stdout)["settle_cycles"] >= 80
+
+
+def test_startup_at_the_old_virtual_ground_reads_the_run_length(tmp_path):
+    # ota1's inputs settled at 0.9 V - vdd/2, as with top plates reset to vss
+    startup_table(tmp_path / "mod_startup.txt", [1, 1, 1, 0] * 24, refn=0.0)
     assert figures(run("mod_startup_post.py", tmp_path).stdout)["settle_cycles"] >= 80
 
 

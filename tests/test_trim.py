@@ -20,8 +20,9 @@ class FakeSession:
     """Answers like ngspice would for an integrator with a given offset:
     x1 steps by -0.3 x offset in each integrating phase once the reset ends."""
 
-    def __init__(self, offset_at_mid_mv, lsb_mv=1.0, x1_start=0.0, drop=None):
+    def __init__(self, offset_at_mid_mv, lsb_mv=1.0, x1_start=0.0, drop=None, pb=0.63):
         self.params = {}
+        self.pb = pb
         self.offset_at_mid_mv = offset_at_mid_mv
         self.lsb_mv = lsb_mv
         self.x1_start = x1_start
@@ -35,6 +36,8 @@ class FakeSession:
     def vector(self, name):
         if name == self.drop:
             raise SimulationError(f"ngspice has no real vector {name}")
+        if name == "v(pb)":
+            return np.array([self.pb])
         code = sum(int(self.params.get(f"b{bit}", 0)) << bit for bit in range(5))
         offset = (self.offset_at_mid_mv + trim.SLOPE * self.lsb_mv * (code - 15.5)) * 1e-3
         time = np.linspace(0, 21 * trim.PERIOD, 4001)
@@ -59,8 +62,15 @@ def test_search_on_the_stand_in_cancels_the_offset():
     assert len(trials) <= 7
 
 
-def test_missing_vector_fails():
-    bench = trim.OffsetBench(FakeSession(0.0, drop="v(x1n)"))
+def test_cmfb_start_follows_the_operating_point():
+    session = FakeSession(0.0, pb=0.712)
+    trim.OffsetBench(session).offset(16)
+    assert session.params["cmc_ic"] == pytest.approx(0.712)
+
+
+@pytest.mark.parametrize("vector", ["v(x1n)", "v(pb)"])
+def test_missing_vector_fails(vector):
+    bench = trim.OffsetBench(FakeSession(0.0, drop=vector))
     with pytest.raises(MeasurementError):
         bench.offset(16)
 
