@@ -74,15 +74,4 @@ xsel    p2d bit bitb rst dacp dacpb dacn dacnb rstb vdd vss  dsm_dacsel
 * op-amp
 xota    vgp vgn x1p x1n trimp trimn vcm v1cm pb p1 p1b p2 p2b vdd vss  dsm_ota1
 
-* wire and bottom-plate loads
-* The kit's MIM model has no bottom-plate capacitance, so each bottom plate carries an estimate.
-cwbp    bp    vss   15f
-cwbn    bn    vss   15f
-cwtp    tp    vss   5f
-cwtn    tn    vss   5f
-cwvgp   vgp   vss   10f
-cwvgn   vgn   vss   10f
-cwx1p   x1p   vss   50f
-cwx1n   x1n   vss   50f
-
 .ends
