@@ -4,21 +4,15 @@
 
 PYTHON   ?= build/venv/bin/python
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := $(patsubst xschem/src/%.cell,%,$(wildcard xschem/src/*.cell))
+CELLS    := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics rtl venv test run clean
+.PHONY: all netlist rtl venv test run clean
 .SECONDARY:
 
 all: netlist rtl
 
-# ------------------------------------------------------------ schematics and netlists
-# The .sch files are typed out by gen_sch.py from the cell lists and committed.
-schematics: $(patsubst %,xschem/%.sch,$(CELLS))
-
-xschem/%.sch: xschem/src/%.cell xschem/gen_sch.py
-	python3 xschem/gen_sch.py $*
-
+# ------------------------------------------------------------ netlists
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder.

@@ -18,7 +18,7 @@ vclk    clk_s   0       pulse(0 {vdd} {tstart} {tedge} {tedge} {tclk/2 - tedge} 
 rclk    clk_s   clk     50
 
 * ---------------------------------------------------------- device under test
-xdut    clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0   dsm_clkgen
+xdut    clk p1 p1b p1d p1db p2 p2b p2d p2db qclk vdd 0   dsm_clkgen
 
 * ---------------------------------------------------------- phase loads
 * switches of both integrators and the summer, with wiring
@@ -30,8 +30,9 @@ cp1d    p1d     0       0.5p
 cp1db   p1db    0       0.5p
 cp2d    p2d     0       0.5p
 cp2db   p2db    0       0.5p
+cqclk   qclk    0       20f
 
-.save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd_s)
+.save v(clk) v(qclk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd_s)
 
 * ---------------------------------------------------------- measures
 * Each phase is taken as off when both it and its complement are off, and as
@@ -59,6 +60,7 @@ meas tran p1db_rise when v(p1db)=half rise=1 td=$&tfall > /dev/null
 meas tran p2_rise   when v(p2)=half   rise=1 td=$&tfall > /dev/null
 meas tran p2b_fall  when v(p2b)=half  fall=1 td=$&tfall > /dev/null
 meas tran p2d_rise  when v(p2d)=half  rise=1 td=$&tfall > /dev/null
+meas tran qclk_rise when v(qclk)=half rise=1 td=$&tfall > /dev/null
 meas tran p2db_fall when v(p2db)=half fall=1 td=$&tfall > /dev/null
 
 * next clk rising: p2 ends
@@ -71,7 +73,7 @@ let gaps[0] = (p2_rise + p2b_fall - abs(p2_rise - p2b_fall)) / 2 - (p1d_fall + p
 let gaps[1] = (p1_rise + p1b_fall - abs(p1_rise - p1b_fall)) / 2 - (p2d_fall + p2db_rise + abs(p2d_fall - p2db_rise)) / 2
 let nonoverlap_min_ns = vecmin(gaps) * 1e9
 let nonoverlap_max_ns = vecmax(gaps) * 1e9
-let decision_window_ns = ((p2d_rise + p2db_fall - abs(p2d_rise - p2db_fall)) / 2 - (p1_fall + p1b_rise + abs(p1_fall - p1b_rise)) / 2) * 1e9
+let decision_window_ns = ((p2d_rise + p2db_fall - abs(p2d_rise - p2db_fall)) / 2 - qclk_rise) * 1e9
 let delays = vector(2)
 let delays[0] = p1d_fall - p1_fall
 let delays[1] = p2d_end - p2_end
@@ -85,10 +87,10 @@ let widths[2] = p2_end - p2_rise
 let widths[3] = p2d_end - p2d_rise
 let phase_width_min_ns = vecmin(widths) * 1e9
 
-* 10-90% edges of every phase in one cycle
-let edges = vector(16)
+* 10-90% edges of every phase and the quantizer clock in one cycle
+let edges = vector(18)
 let k = 0
-foreach phase p1 p1b p1d p1db p2 p2b p2d p2db
+foreach phase p1 p1b p1d p1db p2 p2b p2d p2db qclk
   meas tran rise_low  when v($phase)=low  rise=1 td=$&trise > /dev/null
   meas tran rise_high when v($phase)=high rise=1 td=$&trise > /dev/null
   meas tran fall_high when v($phase)=high fall=1 td=$&trise > /dev/null

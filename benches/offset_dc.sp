@@ -48,7 +48,7 @@ rtrim4 trim4_s trim4  50
 * ---------------------------------------------------------- first integrator with its bias, trim and clock
 xbias  ibias refp refn nb pb ntrim vcm v1cm vdd 0                         dsm_bias
 xtrim  trim0 trim1 trim2 trim3 trim4 ntrim trimp trimn vdd 0              dsm_trim
-xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0                          dsm_clkgen
+xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db qclk vdd 0                     dsm_clkgen
 xint1  inp inn refp refn vcm v1cm x1p x1n bit bitb rst
 +      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn pb vdd 0                dsm_int1
 

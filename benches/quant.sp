@@ -8,10 +8,10 @@
 * ---------------------------------------------------------- timing
 .param tclk=488.28125n tedge=1n tstart=10n
 .param twidth={tclk/2 - 12n}
-.param tfall0={tstart + tedge + twidth + tedge/2}
-.param tswitch={tfall0 + tclk/4}
+.param tdecide={tstart + tedge + twidth + tedge/2}
+.param tswitch={tdecide + tclk/4}
 .csparam tclk={tclk}
-.csparam tfall0={tfall0}
+.csparam tdecide={tdecide}
 .csparam half={vdd/2}
 
 * ---------------------------------------------------------- input modes
@@ -30,10 +30,8 @@ vdd_s   vdd_s   0       {vdd}
 rvdd    vdd_s   vdd     1
 
 * ---------------------------------------------------------- clock
-vp1     p1_s    0       pulse(0 {vdd} {tstart} {tedge} {tedge} {twidth} {tclk})
-rp1     p1_s    p1      50
-vp1b    p1b_s   0       pulse({vdd} 0 {tstart} {tedge} {tedge} {twidth} {tclk})
-rp1b    p1b_s   p1b     50
+vqclk   qclk_s  0       pulse({vdd} 0 {tstart} {tedge} {tedge} {twidth} {tclk})
+rqclk   qclk_s  qclk    50
 
 * ---------------------------------------------------------- summer outputs
 vcmi    cmi     0       0.83
@@ -45,27 +43,27 @@ van     sn_s    rn      pulse({alt/4} {-alt/4} {tswitch} {tedge} {tedge} {tclk -
 rsn     sn_s    sumn    100
 
 * ---------------------------------------------------------- device under test
-xdut    sump sumn p1 p1b bit bitb vdd 0   dsm_quant
+xdut    sump sumn qclk bit bitb vdd 0   dsm_quant
 cbit    bit     0       25f
 cbitb   bitb    0       25f
 
-.save v(p1) v(bit) v(bitb) v(sump) v(sumn)
+.save v(qclk) v(bit) v(bitb) v(sump) v(sumn)
 
 * ---------------------------------------------------------- measures
 .control
 * offset, ramps up and down
 * The mean of the two flip points cancels any memory of earlier decisions.
 tran 1n $&tramp
-meas tran tflip when v(bit)=half rise=1 td=$&tfall0 > /dev/null
-let index = floor((tflip - tfall0) / tclk)
-let vup = -span/2 + span * (tfall0 + index * tclk) / tramp - span / ncycle / 2
+meas tran tflip when v(bit)=half rise=1 td=$&tdecide > /dev/null
+let index = floor((tflip - tdecide) / tclk)
+let vup = -span/2 + span * (tdecide + index * tclk) / tramp - span / ncycle / 2
 set vup_text = "$&vup"
 alterparam direction = -1
 reset
 tran 1n $&tramp
-meas tran tflip when v(bit)=half fall=1 td=$&tfall0 > /dev/null
-let index = floor((tflip - tfall0) / tclk)
-let vdown = span/2 - span * (tfall0 + index * tclk) / tramp + span / ncycle / 2
+meas tran tflip when v(bit)=half fall=1 td=$&tdecide > /dev/null
+let index = floor((tflip - tdecide) / tclk)
+let vdown = span/2 - span * (tdecide + index * tclk) / tramp + span / ncycle / 2
 let quant_offset_mv = floor(($vup_text + vdown) / 2 * 1e6 + 0.5) / 1000
 echo "quant_offset_mv = $&quant_offset_mv"
 
@@ -79,8 +77,8 @@ tran 1n 7u
 let delays = vector(8)
 let k = 0
 while k < 8
-  let tbefore = tfall0 + (k + 4) * tclk - 5n
-  meas tran tclock when v(p1)=half fall=1 td=$&tbefore > /dev/null
+  let tbefore = tdecide + (k + 4) * tclk - 5n
+  meas tran tclock when v(qclk)=half rise=1 td=$&tbefore > /dev/null
   meas tran tbit when v(bit)=half cross=1 td=$&tbefore > /dev/null
   let delays[k] = tbit - tclock
   let k = k + 1

@@ -3,12 +3,10 @@
 * ============================================================
 
 .include ../build/xschem/dsm_ota2.spice
-.include ../build/xschem/dsm_int2_inv.spice
-.include ../build/xschem/dsm_tg.spice
-.include ../build/xschem/dsm_swn.spice
+.include ../build/xschem/dsm_int2_sw.spice
 
 .subckt dsm_int2 x1p x1n vcm v1cm x2p x2n rst
-+ p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd vss
++ p1 p1b p1d p1db p2 p2b p2d p2db pb vdd vss
 
 * sampling capacitors, P side
 * The top plate (c0) faces the virtual ground, the bottom plate the driven nodes.
@@ -53,28 +51,14 @@ xci2n_8  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
 xci2n_9  vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
 xci2n_10 vgn  x2n  sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
 
-* top-plate switches
-xsp1     tpp  vss  p1   vss             dsm_swn
-xsn1     tpn  vss  p1   vss             dsm_swn
-xsp2     tpp  vgp  p2   vss             dsm_swn
-xsn2     tpn  vgn  p2   vss             dsm_swn
-
-* bottom-plate switches
-* In p2d both bottom plates go to vcm, which restores the virtual-ground
+* switches and reset
+* In p2d both Cs2 bottom plates go to vcm, which restores the virtual-ground
 * common mode to vss every cycle.
-xsp3     bpp  x1p  p1d  p1db  vdd  vss  dsm_tg
-xsn3     bpn  x1n  p1d  p1db  vdd  vss  dsm_tg
-xsp4     bpp  vcm  p2d  p2db  vdd  vss  dsm_tg
-xsn4     bpn  vcm  p2d  p2db  vdd  vss  dsm_tg
-
-* reset
-xinv     rst  rstb vdd  vss             dsm_int2_inv
-xrst1    x2p  x2n  rst  rstb  vdd  vss  dsm_tg
-xrst2    vgp  vss  rst  vss             dsm_swn
-xrst3    vgn  vss  rst  vss             dsm_swn
+xsw      tpp tpn bpp bpn vgp vgn x1p x1n x2p x2n vcm rst
++        p1 p2 p1d p1db p2d p2db vdd vss          dsm_int2_sw
 
 * op-amp
-xota     vgp vgn x2p x2n vcm v1cm nb pb p1 p1b p2 p2b vdd vss  dsm_ota2
+xota     vgp vgn x2p x2n vcm v1cm pb p1 p1b p2 p2b vdd vss  dsm_ota2
 
 * wire loads
 cwtp     tpp  vss  3f    $ estimated wire load

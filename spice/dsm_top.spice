@@ -10,18 +10,18 @@ xbias  ibias refp refn nb pb ntrim vcm v1cm vdd vss                      dsm_bia
 xtrim  trim0 trim1 trim2 trim3 trim4 ntrim trimp trimn vdd vss           dsm_trim
 
 * ---------------------------------------------------------- clock phases
-xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss                       dsm_clkgen
+xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db qclk vdd vss                  dsm_clkgen
 
 * ---------------------------------------------------------- loop filter
 xint1  inp inn refp refn vcm v1cm x1p x1n bit bitb rst
 +      p1 p1b p1d p1db p2 p2b p2d p2db trimp trimn pb vdd vss             dsm_int1
 xint2  x1p x1n vcm v1cm x2p x2n rst
-+      p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd vss                      dsm_int2
++      p1 p1b p1d p1db p2 p2b p2d p2db pb vdd vss                         dsm_int2
 xsum   inp inn x1p x1n x2p x2n refn sump sumn
 +      p1d p1db p2 p2b p2d p2db vdd vss                                   dsm_summer
 
 * ---------------------------------------------------------- quantizer
-xquant sump sumn p1 p1b bit bitb vdd vss                                 dsm_quant
+xquant sump sumn qclk bit bitb vdd vss                                   dsm_quant
 
 * ---------------------------------------------------------- reference decoupling
 * 10 pF on each reference, four MIM units of 2.6 pF
