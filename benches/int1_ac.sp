@@ -138,6 +138,8 @@ let rc      = abs(v(xdut.xota.cmd) - v(xdut.xota.ng)) / 10u
 set vg_text   = "$&vg_cm"
 set tail_text = "$&tail"
 set pair_text = "$&pair"
+let stage1_mv = 1000 * v1_err
+set stage1_text = "$&stage1_mv"
 set rp_text   = "$&rp"
 set rn_text   = "$&rn"
 set rc_text   = "$&rc"
@@ -350,6 +352,7 @@ echo "cm1_sign = $cm1_sign_text"
 echo "vg_cm_v = $vg_text"
 echo "tail_vsd_v = $tail_text"
 echo "pair_vsd_v = $pair_text"
+echo "stage1_cm_error_mv = $stage1_text"
 echo "beta = $beta_text"
 echo "noise_uv = $noise_text"
 .endc

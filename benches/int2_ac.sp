@@ -25,9 +25,6 @@ rp2db    p2db_s  p2db     50
 rrst     rst_s   rst      50
 
 * ---------------------------------------------------------- bias stand-ins
-inb      vdd     nb       10u
-rnb      vdd     nb       10meg
-xdnb     nb      nb       0    0    sky130_fd_pr__nfet_01v8     W=4 L=1   nf=1
 ipb      pb      0        10u
 rpb      pb      0        10meg
 xdpb     pb      pb       vdd  vdd  sky130_fd_pr__pfet_01v8     W=8 L=1   nf=2
@@ -44,7 +41,7 @@ rx1p     x1p_s   x1p      100
 rx1n     x1n_s   x1n      100
 
 * ---------------------------------------------------------- device under test
-xdut     x1p x1n vcm v1cm x2p x2n rst p1 p1b p1d p1db p2 p2b p2d p2db nb pb vdd 0  dsm_int2
+xdut     x1p x1n vcm v1cm x2p x2n rst p1 p1b p1d p1db p2 p2b p2d p2db pb vdd 0  dsm_int2
 
 * summer x2 units and wiring
 xclp     x2p     0        sky130_fd_pr__cap_mim_m3_1  W=4.9 L=4.9 MF=1
@@ -101,6 +98,8 @@ if abs(vocm - 0.9) > 0.05 | abs(v1err) > 0.05 | vtail < 0.1
 end
 echo "vg_cm_v = $&vgcm"
 echo "tail_vsd_v = $&vtail"
+let stage1_mv = 1000 * v1err
+echo "stage1_cm_error_mv = $&stage1_mv"
 
 * differential loop
 alter ivp acmag = 1
