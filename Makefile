@@ -4,10 +4,12 @@
 
 PYTHON   ?= build/venv/bin/python
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CELLS    := $(patsubst xschem/src/%.cell,%,$(wildcard xschem/src/*.cell))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist schematics rtl venv test run clean
+.PHONY: all netlist schematics rtl layout venv test run clean
 .SECONDARY:
 
 all: netlist rtl
@@ -34,6 +36,21 @@ rtl: build/rtl/dsm_ctrl.vvp
 build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------ layout
+layout: build/layout/dsm_int1.gds build/layout/dsm_int1.png
+
+# Magic exits 0 after a Tcl error in its script, so the log is checked too.
+build/layout/dsm_int1.gds: layout/dsm_int1.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -5 build/layout/magic.log; exit 1; }
+	@! grep -B2 'Error parsing' build/layout/magic.log
+	@test -s $@
+
+build/layout/dsm_int1.png: build/layout/dsm_int1.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< $@ 1000
 
 # ------------------------------------------------------------ python
 venv: build/venv/.done
