@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset_dc.sp"
 CLOCK_DELAY = 10e-9
 RESET_CYCLES = 4
-WINDOW_CYCLES = 16
+WINDOW_CYCLES = 8
 BITS = 5
 UNTRIMMED_CODE = 16
 
