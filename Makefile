@@ -5,11 +5,11 @@
 PYTHON   ?= build/venv/bin/python
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl layout venv test run clean
+.PHONY: all netlist rtl layout venv test run crossings records clean
 .SECONDARY:
 
 all: netlist rtl
@@ -61,6 +61,36 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------ one modulator run at tt
-run: netlist rtl venv
-	signoff sim signoff/dsm.toml mod_dc --corner tt
+# signoff sim exits 1 on any missed row, so the run fails only where the
+# simulation gave no figures, and the picture is drawn whatever the rows show.
+run: netlist rtl layout venv
+	@echo "make run: dsm_top at tt, +0.5 V DC for 288 clock cycles (mod_dc), on the extracted dsm_int1;"
+	@echo "about 4 minutes of CPU, printing nothing until it ends"
+	@mkdir -p build/run
+	@signoff sim signoff/dsm.toml mod_dc --corner tt | tee build/run/mod_dc_tt.txt
+	@grep -q '^mod_dc tt: .*mean_error_pct=' build/run/mod_dc_tt.txt \
+	  || { echo "make run: mod_dc gave no figures"; exit 1; }
 	$(PYTHON) python/plot_run.py build/signoff/dsm.sim.mod_dc build/run/mod_dc_tt.png
+
+# ------------------------------------------------------------ records outside CI
+# Each block's shortest bench at the crossing corners, and the longer records.
+# signoff sim exits 1 on a missed row, which is recorded, not a failure here.
+RECORDS         := signoff/records/records.toml
+CROSS_BENCHES   := tg_ron int1_ac int2_ac summer_tran quant clkgen bias trim_dac
+CROSS_CORNERS   := ss_cold ss_cold_rclow ff_hot_lowv ff_hot_rchigh ff_cold_rchigh
+
+crossings: netlist rtl layout venv
+	@mkdir -p build/records
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim $(RECORDS) $$bench --corner $$corner > build/records/$$bench.$$corner.txt 2>&1; \
+	  grep -E "^row |^$$bench " build/records/$$bench.$$corner.txt || cat build/records/$$bench.$$corner.txt; \
+	done; done
+
+records: netlist rtl layout venv
+	@mkdir -p build/records
+	@for run in "tg_sine ss_cold" "mod_dc_tail tt_hiv_dc09" "mod_dc_tail ff_cold_dc09"; do \
+	  set -- $$run; echo "== $$1 at $$2"; \
+	  signoff sim $(RECORDS) $$1 --corner $$2 > build/records/$$1.$$2.txt 2>&1; \
+	  grep -E "^$$1 " build/records/$$1.$$2.txt || cat build/records/$$1.$$2.txt; \
+	done

@@ -50,6 +50,9 @@ cdout  dout    0      5f
 .meas tran vgp_min min v(xdut.xint1.vgp) from={32*tclk} to={288*tclk}
 .meas tran vgn_min min v(xdut.xint1.vgn) from={32*tclk} to={288*tclk}
 .meas tran vg_min_v param='vgp_min < vgn_min ? vgp_min : vgn_min'
+.meas tran vgp_max max v(xdut.xint1.vgp) from={32*tclk} to={288*tclk}
+.meas tran vgn_max max v(xdut.xint1.vgn) from={32*tclk} to={288*tclk}
+.meas tran vg_max_v param='vgp_max > vgn_max ? vgp_max : vgn_max'
 
 .control
 set wr_singlescale

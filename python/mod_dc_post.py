@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dsm.measure import MeasurementError, dc_mean_error, dout_bits  # noqa: E402
@@ -25,6 +27,7 @@ def main():
     bits = dout_bits(table["time"], table["v(clk)"], table["v(dout)"], vdd)
     print(f"cycles = {bits.size}")
     print(f"mean_error_pct = {dc_mean_error(bits, SETTLE, COUNT, IDEAL):.4f}")
+    print(f"minus_bits = {int(np.sum(bits[SETTLE:SETTLE + COUNT] == 0))}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 # ============================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,9 +28,14 @@ SLOPE = -1
 
 
 def deck_text(header, netlist):
-    body = BENCH.read_text().splitlines()[1:]
-    body = [line for line in body if line.strip().lower() != ".end"]
-    return "\n".join(["* offset_dc for the trim search", f".include {header}", f".include {netlist}", *body, ".end", ""])
+    body = BENCH.read_text()
+
+    # An extracted dsm_int1 is flat, so ota1's nets inside it are xota_NAME.
+    if re.search(r"^\.subckt dsm_int1 .*?\sxota_cmc\s.*?^\.ends", Path(netlist).read_text(), re.M | re.S | re.I):
+        body = body.replace("xint1.xota.", "xint1.xota_")
+
+    lines = [line for line in body.splitlines()[1:] if line.strip().lower() != ".end"]
+    return "\n".join(["* offset_dc for the trim search", f".include {header}", f".include {netlist}", *lines, ".end", ""])
 
 
 class OffsetBench:

@@ -52,12 +52,16 @@ def test_mod_dc_of_an_ideal_pattern_is_exact(tmp_path):
     done = run("mod_dc_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["mean_error_pct"] == pytest.approx(0, abs=1e-3)
+    # one -1 bit in every four over the 256 counted cycles
+    assert figures(done.stdout)["minus_bits"] == 64
 
 
 def test_mod_dc_of_an_inverted_pattern_is_two_hundred(tmp_path):
     time, clock, dout = clock_and_bits([0, 0, 0, 1] * 73)
     write_table(tmp_path / "mod_dc.txt", {"time": time, "v(clk)": clock, "v(dout)": dout})
-    assert figures(run("mod_dc_post.py", tmp_path).stdout)["mean_error_pct"] == pytest.approx(200, abs=1e-3)
+    values = figures(run("mod_dc_post.py", tmp_path).stdout)
+    assert values["mean_error_pct"] == pytest.approx(200, abs=1e-3)
+    assert values["minus_bits"] == 192
 
 
 def test_mod_dc_fails_on_missing_or_garbled_output(tmp_path):

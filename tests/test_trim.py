@@ -81,9 +81,28 @@ def test_trial_starting_off_range_fails():
         bench.offset(16)
 
 
-def test_deck_carries_header_and_netlist():
-    text = trim.deck_text("/run/header.spice", "/run/cells.spice")
+SCHEMATIC = """.subckt dsm_int1 inp inn x1p x1n vdd vss
+xota vgp vgn x1p x1n vdd vss dsm_ota1
+.ends
+"""
+EXTRACTED = """.subckt dsm_int1 inp inn x1p x1n vdd vss
+X12 xota_cmc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("netlist, node", [(SCHEMATIC, "xint1.xota.cmc"), (EXTRACTED, "xint1.xota_cmc")])
+def test_deck_names_the_cmfb_node_as_the_netlist_does(tmp_path, netlist, node):
+    (tmp_path / "cells.spice").write_text(netlist)
+    text = trim.deck_text("/run/header.spice", tmp_path / "cells.spice")
+    assert f"v({node})" in text
+    assert text.count("xota") == 1
+
+
+def test_deck_carries_header_and_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    text = trim.deck_text("/run/header.spice", tmp_path / "cells.spice")
     assert text.splitlines()[1] == ".include /run/header.spice"
-    assert text.splitlines()[2] == ".include /run/cells.spice"
+    assert text.splitlines()[2] == f".include {tmp_path / 'cells.spice'}"
     assert text.rstrip().endswith(".end")
     assert text.count(".end\n") == 1
