@@ -7,9 +7,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. A second reading of the plan and the specification
-added two cases (11 and 12). The table below gives each finding with its
-failing case, severity, fix and the test or run that covers it. "Pending"
-marks coverage that belongs to a later part and stands in signoff/pending.
+added two cases (11 and 12), and a reading of the first cut's netlists and
+waveforms with a review of the revised plan added findings 13 to 21. The table
+below gives each finding with its failing case, severity, fix and the test or
+run that covers it. "Pending" marks coverage that belongs to a later part and
+stands in signoff/pending.
 
 1. Findings
 -----------
@@ -63,8 +65,9 @@ The findings of both readings are listed in this table.
        ss_cold.
      - medium
      - LVT input TGs (dsm_tgl), sized for at most 3 kohm.
-     - tg_ron at every corner (row input_tg_ron). The sine run at ss_cold
-       outside CI is pending.
+     - tg_ron at every corner (row input_tg_ron); the sine run at ss_cold
+       outside CI (tg_sine, make records), recorded in the crossings
+       record.
    * - 6
      - The trim bench started the open-loop op-amp on a rail, and the search
        read a compressed step.
@@ -105,10 +108,9 @@ The findings of both readings are listed in this table.
        refn and pulls a virtual ground below -0.2 V, where the off NMOS
        switches on it start to conduct.
      - medium
-     - Not fixed yet. A low-threshold input pair with the Cs1 top plates
-       reset to a raised bias keeps the virtual grounds above -0.2 V.
+     - Fixed as finding 13.
      - mod_dc prints vg_min_v at every corner (row vg_min, at least
-       -0.2 V); the row stands in signoff/pending with its figure.
+       -0.2 V).
    * - 12
      - A start-up stuck with an op-amp's outputs at the rails has constant
        common modes and passes the settling test, with the bitstream stuck.
@@ -120,3 +122,79 @@ The findings of both readings are listed in this table.
        phase).
      - mod_startup; tests/test_measure.py
        (test_never_settling_or_unhealthy_run_gives_its_length).
+   * - 13
+     - ota1's virtual grounds fell to -0.35 V at tt and -0.45 V at ff_cold
+       (mod_dc, first cut), where the off NMOS switches and the junctions on
+       them conduct.
+     - high
+     - pfet_01v8_lvt input pair; the Cs1 top plates and ota1's reset level at
+       refn, so the virtual-ground common mode is refn + 0.9 V - vdd/2.
+     - Row vg_min at every corner (mod_dc); row ota1_tail and the new row
+       ota1_pair (int1_ac); 0.9 V DC at ff_cold and at tt 1.98 V outside CI
+       with the count of -1 bits (mod_dc_tail, make records).
+   * - 14
+     - The leaf schematics were grids typed out by a script, with a label on
+       every pin and no wires.
+     - medium
+     - Every leaf drawn by hand in xschem with wires, stubs and size
+       reasons; the writer and its device lists removed.
+     - The sorted device lines of every leaf netlist compared before and
+       after, with no change but the intended ones; LVS of dsm_int1
+       (signoff/dsm_int1.toml).
+   * - 15
+     - int1_ac read instance currents and drove inner nets by instance
+       path, which the flat, renumbered extracted netlist lacks.
+     - high
+     - Break resistances from the 10 uA DC injection as dV / 10 uA; every
+       driven or probed inner net labelled in the layout; the deck stops on
+       a break resistance outside 0.1 to 100 ohm and on any probed node that
+       reads above 1 Gohm at 1 MHz.
+     - int1_ac on the extracted netlist at every corner in both
+       configurations (row ota1_pm_extracted).
+   * - 16
+     - A 288-cycle mod_dc run took 516 s at tt and 986 s at ff_cold, and a
+       trim sample 147 s.
+     - medium
+     - The quantizer clocked from the clock input buffer, so that the
+       modulator runs at the default reltol with trtol 20; the trim bench at
+       trtol 20 with an 8-cycle window.
+     - CPU times of mod_dc and trim in the README; the 4-minute target
+       for mod_dc at tt is met on the schematic and missed on the extracted
+       layout, and stands in signoff/pending.
+   * - 17
+     - int1_ac held vo - vg = vdd/2, which after finding 13 biased the pair
+       at the old virtual ground, in triode at 1.98 V.
+     - high
+     - The DC path holds vo - vg = vdd/2 - refn from the bench's own refn;
+       the deck fails if the virtual-ground common mode lies more than
+       20 mV off its design value, and prints the pair's own source-drain
+       voltage.
+     - int1_ac at every corner (rows ota1_gain, ota1_tail, ota1_pair).
+   * - 18
+     - The 33 x 33 um Miller caps and the W = 1 um zero resistors were
+       sizes that the kit's generators do not draw.
+     - high
+     - Two 23.4 x 23.4 um units a side; zero resistors at W = 1.41 um,
+       L = 8.5 um. The layout script stops on any device that a generator
+       clamped.
+     - LVS of dsm_int1; int1_ac.
+   * - 19
+     - The plan read a quantizer offset from a tie-valued +0.5 V DC input.
+     - medium
+     - The offset comes from the quant bench and its mismatch run.
+     - Row quant_offset_mismatch (sigma of 20 samples); the model's printed
+       parameters, pending with the model.
+   * - 20
+     - At exactly 1.0 V DC the loop emits no -1 bit, so a full-scale DC run
+       shows nothing.
+     - medium
+     - The outside-CI case is 0.9 V DC, with the count of -1 bits recorded.
+     - mod_dc_tail at ff_cold and at tt 1.98 V (make records).
+   * - 21
+     - make run on a fresh clone printed nothing for 9 minutes and failed,
+       since signoff sim exits 1 on a missed row.
+     - medium
+     - make run says what it simulates and for how long, draws its picture
+       and prints the rows whatever they show, and fails only where the
+       simulation gave no figures.
+     - make run on a fresh clone with an empty HOME.

@@ -36,6 +36,19 @@ the drains, and CM amplifier tails made of main-tail fingers.
 gain drove current through the output short. Fix: rst also shorts trimp to
 trimn; the residue is under 0.15 mV.
 
+1.6 ota1's virtual grounds fell to -0.35 V at tt and -0.45 V at ff_cold
+(mod_dc, +0.5 V DC, first cut). Cause: with the Cs1 top plates reset to vss
+the virtual-ground common mode sat at 0.9 V - vdd/2, and the bottom-plate
+step at each p2d pulled one side below vss. Fix: pfet_01v8_lvt input pair and
+the top plates and ota1's reset level at refn; vg_min is +0.12 V at tt and
++0.035 V at ff_cold (mod_dc on the extracted dsm_int1).
+
+1.7 ota1's DC gain fell from 80 dB to 70 dB at tt with the LVT pair
+(int1_ac). Cause: the pair's source-drain voltage shrank to 0.25 to 0.55 V
+and the LVT device has a lower output resistance at L = 1 um. The row
+(60 dB) holds at every corner with 6.8 dB of margin at ff_cold, so the pair
+was left at L = 1 um.
+
 2. Second op-amp
 ----------------
 
@@ -77,6 +90,19 @@ corner and mismatch threshold shifts by a device's total width, so a
 many-finger diode did not track its single-finger units. Fix: the reference
 diode is made of separate unit instances.
 
+3.5 At the default reltol the quantizer took decisions of up to 0.3 V at
+the summer the wrong way (mod_dc, tt, 60 cycles; a bench of the quantizer
+driven by dsm_clkgen reproduced it). Cause: p1b, the StrongARM's clock, rose
+about 6 ns after the clk edge, when ngspice's time step had grown to 2 ns, so
+the whole evaluation fell inside one implicit step and Newton's iteration
+chose the latch's state. The weak keeper of the lock flipped in such a step
+too. Fix: the quantizer is clocked by qclk, the clock input buffer's own
+inverted copy of clk, which rises within 0.3 ns of the clk edge, where the
+steps after the edge are still short. The decision moves from the p1 fall to
+the clk fall, which widens the decision window from 5 ns to 16 ns at tt. No
+wrong decision above 1 mV remained in 60 cycles at tt and ff_cold at the
+default reltol with trtol 20, and reltol 3e-4 was dropped.
+
 4. Benches and simulation
 -------------------------
 
@@ -106,4 +132,46 @@ ran it. Fix: the control blocks end with quit.
 4.6 At reltol 1e-3 the co-simulated logic reported time reversals ("time
 reversal in Icarus Shim VPI", 46 in 50 cycles), which void a run. Cause: the
 analog solver backed up past a time that the logic had already reached. They
-did not occur at reltol 3e-4 in any run of record.
+did not occur at reltol 3e-4 in any run of record. With the quantizer clock
+of 3.5 none occurred at the default reltol either (logs of mod_dc and
+mod_startup at tt, 288 and 96 cycles).
+
+4.7 A 288-cycle mod_dc run took 8 to 10 minutes of CPU at tt (reltol 3e-4,
+trtol 7). Cause: the tight reltol that the quantizer needed (3.3), and the
+truncation tolerance. Fix: the quantizer clock of 3.5, the default reltol and
+trtol 20; 3.4 minutes at tt on schematic netlists. trtol 20 moved the first
+integrator's charge step by under 0.1 mV against trtol 7 and left the
+bitstream mean unchanged (mod_dc, tt, 288 cycles). trtol 40 brought back
+wrong decisions of 20 to 40 mV and saved 7 %. With the extracted dsm_int1
+the run takes 5.9 minutes at tt and 21 minutes at ff_cold, since the layout
+splits fingers into separate devices, adds dummies and 654 coupling
+capacitors, and ff_cold needs about 14 Newton iterations a time point
+against 6 at tt. Raising abstol to 1e-10 and vntol to 1e-5 did not change
+the count. The 4-minute target at tt stays open.
+
+4.8 A trim sample took 147 s, then 86 s at the default reltol. Fix: trtol 20
+in the offset bench (48 s) and an 8-cycle window in place of 16 (36 s); the
+trim figures of the sample moved by under 0.01 mV. On the extracted
+dsm_int1 a sample takes 53 s.
+
+4.9 The trim bench's .ic held ota1's CMFB control node at 0.63 V, pb at tt
+only. Fix: the trim procedure reads pb from an operating point at each supply
+and temperature and sets the .ic from it.
+
+5. Layout of dsm_int1
+---------------------
+
+5.1 res_high_po was extracted as res_generic_po. Cause: Magic's full DRC
+style, once loaded in the layout script, stays the output style and drops the
+resistor implant from the GDS. Fix: the script writes the GDS without running
+DRC itself, which signoff runs anyway.
+
+5.2 The centre dummy of the capacitor array had no DC path, and int1_ac's
+operating point failed. Fix: it is tied to the dummy ring on metal 4.
+
+5.3 ota1's phase margin reads about 5 deg lower on the extracted layout than
+on the schematic (int1_ac, 88.6 against 93.7 deg at tt). Cause: the top-plate
+lines on metal 5 add 53 fF between vgp and vgn and 26 fF to the other half's
+top plates, which lowers beta by about 7 %. The Cs lines were moved to the
+middle of each row, which took vgp to vgn from 92 fF to 53 fF; the margin
+stays 29 deg above the 55 deg row at every corner.
