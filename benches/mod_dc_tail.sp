@@ -2,7 +2,9 @@
 
 * The extracted layout names ota1's tail xota_tail, one level below dsm_int1,
 * where the schematic has xota.tail. This deck runs on the extracted layout.
-.save v(vdd) v(xdut.xint1.xota_tail)
-.meas tran tail_vsd_min_v min par('v(vdd) - v(xdut.xint1.xota_tail)') from={32*tclk} to={288*tclk}
+.save v(xdut.xint1.xota_tail)
+.meas tran tail_max_v max v(xdut.xint1.xota_tail) from={32*tclk} to={288*tclk}
+* The supply's source value stands for the pin, since its 1 ohm drops under 1 mV.
+.meas tran tail_vsd_min_v param='vdd - tail_max_v'
 
 .include mod_dc.sp

@@ -175,3 +175,12 @@ lines on metal 5 add 53 fF between vgp and vgn and 26 fF to the other half's
 top plates, which lowers beta by about 7 %. The Cs lines were moved to the
 middle of each row, which took vgp to vgn from 92 fF to 53 fF; the margin
 stays 29 deg above the 55 deg row at every corner.
+
+5.4 mod_startup at ff_cold took 53 cycles to settle (mod_startup, CI run
+on the extracted dsm_int1), against 18 to 22 at the other corners. Cause:
+ota1's output common mode moved by -0.018 times x1 (mod_dc, tt), about four
+times the schematic's, and wandered 21 mV peak to peak at ff_cold, wider than
+the 10 mV settling window. The metal-2 track of the CMFB control node cmc ran
+beside x1p alone, 24 fF against 6 fF to x1n, so the sense saw differential
+swing as common mode. Fix: the cmc track between the x1p and x1n tracks
+(24 fF to each); mod_startup settles in 18 cycles at ff_cold.

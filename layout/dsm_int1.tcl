@@ -661,12 +661,14 @@ foreach side {1 -1} n {MN4 MN5} p {MP10 MP11} rz {RZ1 RZ2} cc {CC1 CC2} rb {RB2 
 
 # ------------------------------------------------------------ control bus
 # One metal-2 track a net above the array. Switches reach it from below,
-# the top row from above.
+# the top row from above. The CMFB control track runs between the two outputs,
+# so that each couples into it alike; beside x1p alone it turned differential
+# swing into common mode.
 set bus {
     vss 47.5 vdd 49.5 refn 51.0 refp 51.8 p1 52.6 p2 53.4 rst 54.2 p1d 55.0
     p1db 55.8 dacp 56.6 dacpb 57.4 dacn 58.2 dacnb 59.0 p1b 59.8 p2b 60.6
     p2d 61.4 p2db 62.2 bit 63.0 bitb 63.8 rstb 64.6 vcm 65.4 pb 66.2
-    cmc 67.0 x1p 67.8 x1n 68.6
+    x1p 67.0 cmc 67.8 x1n 68.6
 }
 set bus_x 124.0
 foreach {net y} $bus {

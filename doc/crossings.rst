@@ -1,0 +1,173 @@
+.. ============================================================
+.. crossings.rst -- block benches at the crossings of the ranges
+.. ============================================================
+
+Crossings and records
+=====================
+
+The sign-off corners pair slow transistors with a low supply and fast ones
+with a high supply, and move the passives with the transistors. Each block's
+shortest bench was also run once at the corners where the ranges cross the
+other way, by ``make crossings`` (signoff sim of signoff/records/records.toml).
+dsm_int1 is the extracted layout in these runs, and every other block is its
+schematic. The longer records come from ``make records``.
+
+1. Crossing corners
+-------------------
+
+The corners below were run in addition to ss_cold, which is itself slow and
+cold at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - res and cap
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ss_cold_rclow
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - ff_hot_lowv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_rchigh
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold_rchigh
+     - ff
+     - 1.98 V
+     - 0 C
+     - high
+
+2. Results
+----------
+
+Every row of the project's and the specification's that these benches carry
+was met at all five corners; no block stopped working. The table gives the
+worst figure of each row over the five corners and the corner that set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - limit
+     - worst of five corners
+   * - int1_ac
+     - gain_db
+     - at least 60
+     - 67.0 (ff_cold_rchigh)
+   * - int1_ac
+     - pm_deg
+     - at least 55
+     - 84.5 (ff_hot_lowv)
+   * - int1_ac
+     - cm_pm_deg, cm1_pm_deg
+     - at least 45
+     - 81.7, 69.9 (ss_cold_rclow)
+   * - int1_ac
+     - tail_vsd_v, pair_vsd_v
+     - at least 0.3, 0.2
+     - 0.487 (ss_cold), 0.251 (ff_cold_rchigh)
+   * - int2_ac
+     - gain_db, pm_deg
+     - at least 60, 55
+     - 75.4 (ff_hot_lowv), 82.5 (ss_cold_rclow)
+   * - int2_ac
+     - cm_pm_deg, cm1_pm_deg
+     - at least 45
+     - 104.6 (ss_cold_rclow), 94.1 (ff_hot_lowv)
+   * - quant
+     - quant_offset_mv, quant_tdec_ns
+     - within 10, at most 3
+     - 0, 2.29 (ss_cold)
+   * - clkgen
+     - nonoverlap_min_ns, nonoverlap_max_ns
+     - 3 to 15
+     - 5.13 (ff_hot_lowv), 8.48 (ss_cold)
+   * - clkgen
+     - decision_window_ns, phase_width_min_ns
+     - at least 5, 220
+     - 13.3 (ff_hot_lowv), 232.2 (ss_cold)
+   * - clkgen
+     - delay_ns, edge_max_ns
+     - 1 to 4, at most 1
+     - 1.72 to 2.96, 0.58 (ss_cold)
+   * - bias
+     - vcm_v, v1cm_v, bias_current_ua
+     - 0.89 to 0.91, 0.45 to 0.65, at most 50
+     - 0.900, 0.482 to 0.578, 39.6
+   * - trim_dac
+     - trim_lsb_na
+     - 110 to 180
+     - 138.3 to 147.1
+   * - summer_tran
+     - summer_gain
+     - 0.85 to 1
+     - 0.9355 (ss_cold_rclow)
+   * - tg_ron
+     - tg_ron_max_ohm
+     - at most 3000
+     - 1516 (ss_cold)
+
+The passives moved against the transistors matter most to the clock
+generator, whose non-overlap and delays are RC products (5.1 to 8.5 ns of
+non-overlap), and to ota1's phase margin through its zero resistors (84.5 to
+92.8 deg at the fast corners). Neither comes near its row.
+
+3. Sampled input charge
+-----------------------
+
+The input switches were run on a full-scale sine at ss_cold (tg_sine, make
+records, signoff sim of signoff/records/records.toml at ss_cold, schematic
+netlists of the switches). The bench holds the sampling network of dsm_int1: the low-threshold
+input TGs, the three Cs1 units a side, the top-plate switches to refn and to
+the virtual ground, and both reference TGs on each bottom plate, clocked by
+dsm_clkgen. Every bottom plate starts each sample from refn, as after a DAC
+phase. The sine is 1 V differential peak at 4 kHz, the edge of the band, over
+512 cycles (exactly one period), and the charge over Cs1 is read after each
+p1d fall. The table gives its tone and harmonics against full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - dBFS
+   * - tone
+     - +0.008
+   * - HD2
+     - -167.4
+   * - HD3
+     - -86.5
+   * - HD4
+     - -165.7
+   * - HD5
+     - -103.0
+
+HD3 at -86.5 dBFS for a full-scale input falls by about 12 dB at the
+-6 dBFS level of the SNDR rows, so the input switches stay well below the
+80 dB that the loop must reach. An earlier form of the bench at 48 kHz
+(3 periods in 128 samples) gave -80.5 dBFS HD3 at ss_cold.
+
+4. 0.9 V DC
+-----------
+
+0.9 V DC is the largest input that still makes the loop emit -1 bits, so it
+gives the largest bottom-plate steps. mod_dc_tail (mod_dc with ota1's tail
+recorded) ran at tt with 1.98 V and at ff_cold with the input at 0.9 V, on the
+extracted dsm_int1.
+
+RESULTS_DC09
