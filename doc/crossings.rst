@@ -9,8 +9,9 @@ The sign-off corners pair slow transistors with a low supply and fast ones
 with a high supply, and move the passives with the transistors. Each block's
 shortest bench was also run once at the corners where the ranges cross the
 other way, by ``make crossings`` (signoff sim of signoff/records/records.toml).
-dsm_int1 is the extracted layout in these runs, and every other block is its
-schematic. The longer records come from ``make records``.
+dsm_int1 is the extracted layout in these runs (int1_ac was run again on the
+final layout, with the CMFB control track between the outputs), and every
+other block is its schematic. The longer records come from ``make records``.
 
 1. Crossing corners
 -------------------
@@ -73,11 +74,11 @@ worst figure of each row over the five corners and the corner that set it.
    * - int1_ac
      - pm_deg
      - at least 55
-     - 84.5 (ff_hot_lowv)
+     - 84.6 (ff_hot_lowv)
    * - int1_ac
      - cm_pm_deg, cm1_pm_deg
      - at least 45
-     - 81.7, 69.9 (ss_cold_rclow)
+     - 81.2, 69.3 (ss_cold_rclow)
    * - int1_ac
      - tail_vsd_v, pair_vsd_v
      - at least 0.3, 0.2
@@ -125,8 +126,8 @@ worst figure of each row over the five corners and the corner that set it.
 
 The passives moved against the transistors matter most to the clock
 generator, whose non-overlap and delays are RC products (5.1 to 8.5 ns of
-non-overlap), and to ota1's phase margin through its zero resistors (84.5 to
-92.8 deg at the fast corners). Neither comes near its row.
+non-overlap), and to ota1's phase margin through its zero resistors (84.6 to
+92.9 deg at the fast corners). Neither comes near its row.
 
 3. Sampled input charge
 -----------------------
@@ -170,4 +171,33 @@ gives the largest bottom-plate steps. mod_dc_tail (mod_dc with ota1's tail
 recorded) ran at tt with 1.98 V and at ff_cold with the input at 0.9 V, on the
 extracted dsm_int1.
 
-RESULTS_DC09
+The table gives the figures over cycles 33 to 288. The bitstream mean is the
+triangular mean of y (0.9 ideal); the lowest tail source-drain voltage is
+taken against the supply source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.98 V, 27 C
+     - ff_cold
+   * - lowest virtual ground (V)
+     - -0.049
+     - -0.033
+   * - highest virtual ground (V)
+     - 0.470
+     - 0.472
+   * - lowest tail source-drain voltage (V)
+     - 1.137
+     - 1.173
+   * - -1 bits of 256
+     - 13
+     - 13
+   * - bitstream mean
+     - 0.9004
+     - 0.9006
+
+The virtual grounds stay above the -0.2 V of the vg_min row at the largest
+input that steps the bottom plates. At these supplies the tail keeps more
+than 1.1 V, and the pair's own source-drain voltage (int1_ac, 0.25 V at
+ff_cold) is the tighter one.

@@ -21,7 +21,7 @@ successive-approximation search against a DC offset bench.
          └────^─────┘ └──────────────── x1 ───────────>└──────────┘           └──────────┘ │        │ rst
               │ bit, bitb (reference DAC)                                                  │        v integrators
               └────────────────────────────────────────────────────────────────────────────┘
- dsm_clkgen: clk -> p1 p1d p2 p2d and complements   dsm_bias: ibias -> nb pb ntrim vcm v1cm   dsm_trim: trim[4:0]
+ dsm_clkgen: clk -> p1 p1d p2 p2d, complements, qclk   dsm_bias: ibias -> nb pb ntrim vcm v1cm   dsm_trim: trim[4:0]
 ```
 
 The loop is, in volts differential for cycle n:
@@ -31,80 +31,139 @@ The loop is, in volts differential for cycle n:
     x1[n+1] = x1[n] + 0.3 (u[n] - y[n])
     x2[n+1] = x2[n] + 0.7 x1[n]
 
-The leaf cells (ota1, ota2, the switches, dsm_summer, dsm_quant, dsm_clkgen,
-dsm_bias, dsm_trim) are xschem schematics in xschem/. They are typed out by
-xschem/gen_sch.py from the hand-written device lists in xschem/src/, which carry
-the reason for each size. The compositions dsm_int1, dsm_int2 and dsm_top are
-hand-written SPICE in spice/. The control logic rtl/dsm_ctrl.sv runs in
+The leaf cells (ota1, ota2, the switches, the DAC select gates, the second
+integrator's switch bank, dsm_summer, dsm_quant, dsm_clkgen, dsm_bias,
+dsm_trim) are xschem schematics in xschem/, drawn by hand with the reason for
+each size beside its device. The compositions dsm_int1, dsm_int2 and dsm_top
+are hand-written SPICE in spice/. The control logic rtl/dsm_ctrl.sv runs in
 Icarus through ngspice's d_cosim in the whole-modulator benches.
+
+ota1 has a pfet_01v8_lvt input pair. The Cs1 top plates reset to refn in p1,
+and the integrator reset ties ota1's virtual grounds to refn, so their common
+mode sits at refn + 0.9 V - vdd/2 (0.31 to 0.49 V) and stays above vss when
+the bottom plates step. The quantizer is clocked by qclk, the clock input
+buffer's inverted copy of clk, so it decides at the clk fall, while p1d still
+holds the summer.
+
+The first integrator dsm_int1 is drawn in Magic Tcl (layout/dsm_int1.tcl)
+with the kit's device generators: a common-centroid Cs1/Ci1 array of 26
+units in a ring of dummies, an ABBA input pair in two rows inside a guard ring
+tied to its tail, interdigitated loads and the second stage mirrored about the
+cell's axis. Every bench that holds dsm_int1 simulates its extracted layout
+(capacitance only).
+
+![dsm_int1 layout](doc/dsm_int1_layout.png)
 
 ## 2 Results
 
-The table below gives the rows measured so far, all on schematic netlists
-with junction areas and estimated wire loads, from the CI run of `signoff run
-signoff/dsm.toml` on a clean clone (configuration dsm, kind models, verdict
-SIGNOFF OPEN). A limit is the
-specification's; rows marked "project" are the project's own block budgets.
-Every row and corner not met, and every part not built yet, stands in
-signoff/pending with its reason.
+The tables below give the figures of the CI run of `signoff run` on a clean
+clone (configurations dsm, kind models, and dsm_int1, kind analog). A limit is
+the specification's; rows marked "project" are the project's own block
+budgets. The netlist column says what was simulated: "extracted" is the drawn
+dsm_int1 with every other block on its schematic, "schematic" is schematic
+netlists only. Every row and corner not met, and every part not built yet,
+stands in signoff/pending with its reason.
 
-| row | bench | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| function_typ, dc_mean: mean error (%) | mod_dc | at most 1 | 0.073 | 0.073 | 0.121 | 0.315 |
-| power (mW) | mod_dc | at most 1.5, tt | 0.493 | | | |
-| startup: cycles to settle | mod_startup | at most 32 | 11 | 19 | 20 | 18 |
-| ota1_gain (dB) | int1_ac | at least 60 | 79.8 | 78.9 | 81.0 | 79.4 |
-| ota1_pm (deg) | int1_ac | at least 55 | 91.1 | 95.4 | 98.0 | 86.1 |
-| ota1_cm_pm (deg) | int1_ac | at least 45 | 85.2 | 86.5 | 84.1 | 84.2 |
-| ota2_gain (dB) | int2_ac | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
-| ota2_pm (deg) | int2_ac | at least 55 | 86.6 | 91.8 | 88.0 | 82.0 |
-| ota2_cm_pm (deg) | int2_ac | at least 45 | 107.2 | 108.1 | 106.4 | 106.7 |
-| vg_min: lowest virtual ground (V), project | mod_dc | at least -0.2 | -0.350 | -0.222 | -0.254 | -0.446 |
+### 2.1 Modulator and op-amps
 
-The project's other block rows (tails, CM loop signs and margins, input TG
-on-resistance, clock timing, quantizer offset and decision time, bias levels,
-trim LSB, summer weights) are met at every corner; build/signoff/dsm/spec/table.md
+The rows of the modulator and both op-amps at the four corners are these.
+
+| row | bench | netlist | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | @dc_mean |
+| power (mW) | mod_dc | extracted | at most 1.5, tt | @power |
+| startup: cycles to settle | mod_startup | extracted | at most 32 | @startup |
+| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | @vg_min |
+| ota1_gain (dB) | int1_ac | extracted | at least 60 | @ota1_gain |
+| ota1_pm (deg) | int1_ac | extracted | at least 55 | @ota1_pm |
+| ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | @ota1_cm_pm |
+| ota1_tail (V), project | int1_ac | extracted | at least 0.3 | @ota1_tail |
+| ota1_pair (V), project | int1_ac | extracted | at least 0.2 | @ota1_pair |
+| ota2_gain (dB) | int2_ac | schematic | at least 60 | @ota2_gain |
+| ota2_pm (deg) | int2_ac | schematic | at least 55 | @ota2_pm |
+| ota2_cm_pm (deg) | int2_ac | schematic | at least 45 | @ota2_cm_pm |
+
+ota1_pm_extracted, the one row of signoff/dsm_int1.toml, reads the same
+int1_ac figure on the extracted layout and is met at every corner with zero
+DRC errors and an LVS match (SIGNOFF PASS). The op-amp's input noise over
+94 Hz to 4 kHz, an estimate from .noise in the integrating phase (ngspice has
+no periodic noise analysis), is @noise uV rms at tt, ss_hot, ss_cold and
+ff_cold (int1_ac, extracted).
+
+The project's other block rows (CM loop signs and first-stage margins, input
+TG on-resistance, clock timing, quantizer offset and decision time, bias
+levels, trim LSB, summer weights) are met at every corner, and the mismatch
+rows (20 fixed-seed samples at tt) give a quantizer offset sigma of @qsigma mV
+and first-stage CM errors within @stage1 mV; build/signoff/dsm/spec/table.md
 of a run lists them.
 
-### 2.1 Offset and trim
+### 2.2 Offset and trim
 
-The trim search runs at tt on 40 mismatch samples (trim, tt). One code moves
-the offset that the DC offset bench reads by about -1 mV. The table below
-gives its rows.
+The trim search runs at tt on 40 mismatch samples (trim, tt, extracted). One
+code moves the offset that the DC offset bench reads by about -1 mV. The
+table below gives its rows.
 
 | row | limit | figure |
 |---|---|---|
-| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.535 |
-| offset_untrimmed: sigma of 40 samples (mV) | reported | 0.696 |
-| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.038 |
-| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | 0.147 |
+| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | @trimmed |
+| offset_untrimmed: sigma of 40 samples (mV) | reported | @untrimmed |
+| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | @supply |
+| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | @temp |
 
-### 2.2 Not measured yet
+### 2.3 Runs outside CI
+
+Each block's shortest bench was run at five crossing corners (make crossings),
+and the input switches' sine record and 0.9 V DC runs of the whole modulator
+were made once (make records). No row was missed at a crossing. doc/crossings.rst
+gives the figures.
+
+### 2.4 Simulation time
+
+The table below gives the CPU time of the longest runs, one ngspice thread
+each, measured on this machine during development.
+
+| run | schematic | extracted dsm_int1 |
+|---|---|---|
+| mod_dc, 288 cycles, tt | 3.4 min | 5.9 min |
+| mod_dc, 288 cycles, ff_cold | | 21 min |
+| mod_startup, 96 cycles, tt / ff_cold | | 2.0 / 5.0 min |
+| trim, one sample | 36 s | 53 s |
+
+The target of 4 minutes for mod_dc at tt is met on schematic netlists and
+missed on the extracted layout; it stands in signoff/pending. The clean-clone
+CI run took @wall on 8 cores.
+
+### 2.5 Not measured yet
 
 The model (sndr_slow, sndr_typ), its agreement with the transistors, the
-logic's self-checking bench, reset test and flow, the layout of dsm_int1 and
-the four planted faults are not built yet and stand in signoff/pending.
+logic's self-checking bench, reset test and flow, and the faults that need
+them are not built yet and stand in signoff/pending.
 
 ## 3 Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the
-Icarus co-simulation library, xschem, Icarus Verilog, Python 3 with venv, and
-`signoff`, the sign-off command of this machine. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on
-the pending list.
+Icarus co-simulation library, xschem, Magic, Icarus Verilog, Python 3 with venv
+and a Python with KLayout's module ($PYTHON_EXE, else python3), and `signoff`,
+the sign-off command of this machine. Only a run whose last line is SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that every failing item is on the
+pending list.
 
-    make run     # simulates the modulator at tt (mod_dc) and writes build/run/mod_dc_tt.png
-    make test    # tests of the measurement and trim code (pytest)
+    make run        # mod_dc at tt on the extracted dsm_int1, about 6 minutes, draws build/run/mod_dc_tt.png
+    make test       # tests of the measurement and trim code (pytest)
+    make layout     # dsm_int1 from layout/dsm_int1.tcl into build/layout/, with its picture
+    make crossings  # block benches at the crossing corners, outside CI
+    make records    # the input switches' sine and the 0.9 V DC runs, outside CI
 
 `make netlist` writes build/xschem/*.spice from the schematics with the kit's
-xschemrc, and `make rtl` compiles the logic for d_cosim. CI runs `.ci/run`,
-which builds everything, runs `make test`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending.
+xschemrc, and `make rtl` compiles the logic for d_cosim. `make run` prints the
+rows whatever they show and fails only where the simulation gave no figures.
+CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff
+run` on each configuration at the top of signoff/ and prints signoff/pending.
+signoff/records/records.toml adds the crossing corners and the records to the
+modulator's configuration and is not run by CI.
 
-The picture below (doc/mod_dc_tt.png) was drawn by python/plot_run.py, the
-plotter behind `make run`, from the mod_dc run at tt of the CI run above
-(schematic netlists). At the p1 falls x1 peaks near 0.33 V against the ideal
-loop's 0.30 V, and the bitstream mean error is 0.073%.
+The picture below (doc/mod_dc_tt.png) was drawn by `make run` on a fresh clone
+(mod_dc, tt, extracted dsm_int1). The bitstream mean error is 0.170%.
 
 ![x1, x2 and dout of mod_dc at tt](doc/mod_dc_tt.png)
 
@@ -112,11 +171,12 @@ loop's 0.30 V, and the bitstream mean error is 0.073%.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics, their device lists (src/) and the generator |
+| xschem/ | leaf schematics |
 | spice/ | compositions dsm_int1, dsm_int2, dsm_top |
+| layout/ | Magic Tcl script of dsm_int1 and its picture script |
 | benches/ | ngspice decks |
 | rtl/ | dsm_ctrl.sv |
 | python/ | measurement code, trim procedure, post-processing of the benches |
-| tests/ | pytest tests, cases/, fixtures/, faults/ |
-| signoff/ | dsm.toml, the locked limits and the pending list |
-| doc/ | design review, failure notes, plots |
+| tests/ | pytest tests, and planted faults in faults/ |
+| signoff/ | configurations, the locked limits, the pending list, and records/ for runs outside CI |
+| doc/ | design review, failure notes, crossings and records, plots |
