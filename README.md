@@ -70,31 +70,31 @@ The rows of the modulator and both op-amps at the four corners are these.
 
 | row | bench | netlist | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | @dc_mean |
-| power (mW) | mod_dc | extracted | at most 1.5, tt | @power |
-| startup: cycles to settle | mod_startup | extracted | at most 32 | @startup |
-| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | @vg_min |
-| ota1_gain (dB) | int1_ac | extracted | at least 60 | @ota1_gain |
-| ota1_pm (deg) | int1_ac | extracted | at least 55 | @ota1_pm |
-| ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | @ota1_cm_pm |
-| ota1_tail (V), project | int1_ac | extracted | at least 0.3 | @ota1_tail |
-| ota1_pair (V), project | int1_ac | extracted | at least 0.2 | @ota1_pair |
-| ota2_gain (dB) | int2_ac | schematic | at least 60 | @ota2_gain |
-| ota2_pm (deg) | int2_ac | schematic | at least 55 | @ota2_pm |
-| ota2_cm_pm (deg) | int2_ac | schematic | at least 45 | @ota2_cm_pm |
+| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | 0.170 | 0.218 | 0.194 | 0.170 |
+| power (mW) | mod_dc | extracted | at most 1.5, tt | 0.500 | | | |
+| startup: cycles to settle | mod_startup | extracted | at most 32 | 16 | 19 | 20 | 18 |
+| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | 0.120 | 0.239 | 0.205 | 0.034 |
+| ota1_gain (dB) | int1_ac | extracted | at least 60 | 69.7 | 70.2 | 71.1 | 66.8 |
+| ota1_pm (deg) | int1_ac | extracted | at least 55 | 88.7 | 94.1 | 96.7 | 84.1 |
+| ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | 86.2 | 87.3 | 84.8 | 85.5 |
+| ota1_tail (V), project | int1_ac | extracted | at least 0.3 | 0.888 | 0.628 | 0.487 | 1.197 |
+| ota1_pair (V), project | int1_ac | extracted | at least 0.2 | 0.369 | 0.452 | 0.549 | 0.253 |
+| ota2_gain (dB) | int2_ac | schematic | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
+| ota2_pm (deg) | int2_ac | schematic | at least 55 | 86.6 | 91.8 | 88.0 | 82.0 |
+| ota2_cm_pm (deg) | int2_ac | schematic | at least 45 | 107.2 | 108.1 | 106.4 | 106.7 |
 
 ota1_pm_extracted, the one row of signoff/dsm_int1.toml, reads the same
 int1_ac figure on the extracted layout and is met at every corner with zero
 DRC errors and an LVS match (SIGNOFF PASS). The op-amp's input noise over
 94 Hz to 4 kHz, an estimate from .noise in the integrating phase (ngspice has
-no periodic noise analysis), is @noise uV rms at tt, ss_hot, ss_cold and
-ff_cold (int1_ac, extracted).
+no periodic noise analysis), is 3.80, 3.90, 3.74 and 3.62 uV rms at tt,
+ss_hot, ss_cold and ff_cold (int1_ac, extracted).
 
 The project's other block rows (CM loop signs and first-stage margins, input
 TG on-resistance, clock timing, quantizer offset and decision time, bias
 levels, trim LSB, summer weights) are met at every corner, and the mismatch
-rows (20 fixed-seed samples at tt) give a quantizer offset sigma of @qsigma mV
-and first-stage CM errors within @stage1 mV; build/signoff/dsm/spec/table.md
+rows (20 fixed-seed samples at tt) give a quantizer offset sigma of 2.58 mV
+and first-stage CM errors from -8.1 to +14.1 mV. build/signoff/dsm/spec/table.md
 of a run lists them.
 
 ### 2.2 Offset and trim
@@ -105,10 +105,10 @@ table below gives its rows.
 
 | row | limit | figure |
 |---|---|---|
-| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | @trimmed |
-| offset_untrimmed: sigma of 40 samples (mV) | reported | @untrimmed |
-| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | @supply |
-| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | @temp |
+| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.596 |
+| offset_untrimmed: sigma of 40 samples (mV) | reported | 1.905 |
+| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.182 |
+| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | 0.225 |
 
 ### 2.3 Runs outside CI
 
@@ -131,7 +131,7 @@ each, measured on this machine during development.
 
 The target of 4 minutes for mod_dc at tt is met on schematic netlists and
 missed on the extracted layout; it stands in signoff/pending. The clean-clone
-CI run took @wall on 8 cores.
+CI run took 18 minutes 16 seconds (1096 s) on 8 cores.
 
 ### 2.5 Not measured yet
 
