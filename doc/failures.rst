@@ -183,4 +183,5 @@ times the schematic's, and wandered 21 mV peak to peak at ff_cold, wider than
 the 10 mV settling window. The metal-2 track of the CMFB control node cmc ran
 beside x1p alone, 24 fF against 6 fF to x1n, so the sense saw differential
 swing as common mode. Fix: the cmc track between the x1p and x1n tracks
-(24 fF to each); mod_startup settles in 18 cycles at ff_cold.
+(24 fF to each); mod_startup settles in 18 cycles at ff_cold (clean-clone
+CI run).

@@ -120,7 +120,10 @@ gives the figures.
 ### 2.4 Simulation time
 
 The table below gives the CPU time of the longest runs, one ngspice thread
-each, measured on this machine during development.
+each, measured on this machine during development (signoff sim, other runs
+sharing the cores). The extracted figures are from the layout before the CMFB
+control track was moved between the outputs, which changed only coupling
+capacitance.
 
 | run | schematic | extracted dsm_int1 |
 |---|---|---|
@@ -163,7 +166,8 @@ signoff/records/records.toml adds the crossing corners and the records to the
 modulator's configuration and is not run by CI.
 
 The picture below (doc/mod_dc_tt.png) was drawn by `make run` on a fresh clone
-(mod_dc, tt, extracted dsm_int1). The bitstream mean error is 0.170%.
+(mod_dc, tt, extracted dsm_int1, the layout before the CMFB control track
+moved). The bitstream mean error is 0.170%, as in the CI run.
 
 ![x1, x2 and dout of mod_dc at tt](doc/mod_dc_tt.png)
 
