@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl layout venv test run crossings records clean
+.PHONY: all netlist rtl logic layout venv test run crossings records model-records clean
 .SECONDARY:
 
 all: netlist rtl
@@ -30,6 +30,12 @@ rtl: build/rtl/dsm_ctrl.vvp
 build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# The three scripts print their figures and fail only where a tool did.
+logic: rtl venv
+	$(PYTHON) python/logic_reset.py
+	$(PYTHON) python/logic_bench.py
+	$(PYTHON) python/logic_flow.py
 
 # ------------------------------------------------------------ layout
 layout: build/layout/dsm_int1.gds build/layout/dsm_int1.png
@@ -94,3 +100,21 @@ records: netlist rtl layout venv
 	  signoff sim $(RECORDS) $$1 --corner $$2 > build/records/$$1.$$2.txt 2>&1; \
 	  grep -E "^$$1 " build/records/$$1.$$2.txt || cat build/records/$$1.$$2.txt; \
 	done
+
+# ------------------------------------------------------------ model records outside CI
+# The model bench writes model.params into one run folder at every corner, so
+# each corner's file is copied out before the next run. A file already in
+# build/model_records is used as it is.
+MODEL_RECORDS := build/model_records
+MODEL_RUN      = build/signoff/dsm.sim.model/spec/model/$*
+
+model-records: venv $(MODEL_RECORDS)/tt.params $(MODEL_RECORDS)/ss_hot.params
+	$(PYTHON) python/model_records.py --work $(MODEL_RECORDS) --doc doc \
+	  --params tt=$(MODEL_RECORDS)/tt.params --params ss_hot=$(MODEL_RECORDS)/ss_hot.params
+
+$(MODEL_RECORDS)/%.params: | netlist rtl layout venv
+	@mkdir -p $(MODEL_RECORDS)
+	rm -f $(MODEL_RUN)/model.params
+	-signoff sim signoff/dsm.toml model --corner $* > $(MODEL_RECORDS)/model.$*.txt 2>&1
+	@cat $(MODEL_RECORDS)/model.$*.txt
+	cp $(MODEL_RUN)/model.params $@

@@ -341,6 +341,16 @@ noise v(x1p, x1n) vrefp dec 50 94 4k
 let noise_uv = onoise_total * $beta_text * 1e6
 set noise_text = "$&noise_uv"
 
+* densities at 1 kHz and 100 kHz, the white floor, for the model
+noise v(x1p, x1n) vrefp dec 10 1k 100k
+setplot previous
+let density  = onoise_spectrum * $beta_text * 1e9
+let last     = length(density) - 1
+let noise_1k_nv   = density[0]
+let noise_100k_nv = density[last]
+set noise_1k_text   = "$&noise_1k_nv"
+set noise_100k_text = "$&noise_100k_nv"
+
 * ---------------------------------------------------------- figures
 echo "gain_db = $gain_text"
 echo "pm_deg = $dm_text"
@@ -355,6 +365,8 @@ echo "pair_vsd_v = $pair_text"
 echo "stage1_cm_error_mv = $stage1_text"
 echo "beta = $beta_text"
 echo "noise_uv = $noise_text"
+echo "noise_1k_nv = $noise_1k_text"
+echo "noise_100k_nv = $noise_100k_text"
 .endc
 
 .end

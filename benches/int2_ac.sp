@@ -209,5 +209,25 @@ echo "cm1_pm_deg = $&pmcm1"
 echo "cm_sign = $&sgcm"
 echo "cm1_sign = $&sgcm1"
 
+* feedback factor and loop bandwidth
+* The loop gain at 10 Hz is beta A, and the loop crosses unity at about beta GBW.
+let beta    = mag(tdm[0])/mag(aol[0])
+let ugf_mhz = fc[0]/1e6
+set beta_text = "$&beta"
+echo "beta = $beta_text"
+echo "ugf_mhz = $&ugf_mhz"
+
+* input noise densities, for the model
+* Output noise times beta is the op-amp's input noise while the loop gain is high
+* (an estimate from .noise, since ngspice has no periodic noise analysis).
+noise v(x2p, x2n) ical dec 10 1k 100k
+setplot previous
+let density = onoise_spectrum*$beta_text*1e9
+let last    = length(density) - 1
+let noise_1k_nv   = density[0]
+let noise_100k_nv = density[last]
+echo "noise_1k_nv = $&noise_1k_nv"
+echo "noise_100k_nv = $&noise_100k_nv"
+
 .endc
 .end

@@ -96,8 +96,9 @@ The findings of both readings are listed in this table.
        4e-11 V^2.
      - medium
      - Budget updated; the SNDR estimate is 88.3 dB at ss_hot.
-     - The model's noise from .noise (row sndr_slow), pending with the
-       model.
+     - The model bench takes each op-amp's white and 1/f input noise from
+       .noise at the corner, with the white part folded over the
+       closed-loop bandwidth (rows sndr_slow and sndr_typ).
    * - 10
      - The trim rows seemed to run 40 samples at all four corners.
      - none
@@ -158,9 +159,10 @@ The findings of both readings are listed in this table.
      - The quantizer clocked from the clock input buffer, so that the
        modulator runs at the default reltol with trtol 20; the trim bench at
        trtol 20 with an 8-cycle window.
-     - CPU times of mod_dc and trim in the README; the 4-minute target
-       for mod_dc at tt is met on the schematic and missed on the extracted
-       layout, and stands in signoff/pending.
+     - CPU times of mod_dc, trim, the model bench and the agreement run,
+       and the CI wall time, in the README; the 4-minute target for mod_dc
+       at tt is met on the schematic and missed on the extracted layout, and
+       stands in signoff/pending.
    * - 17
      - int1_ac held vo - vg = vdd/2, which after finding 13 biased the pair
        at the old virtual ground, in triode at 1.98 V.
@@ -181,9 +183,12 @@ The findings of both readings are listed in this table.
    * - 19
      - The plan read a quantizer offset from a tie-valued +0.5 V DC input.
      - medium
-     - The offset comes from the quant bench and its mismatch run.
-     - Row quant_offset_mismatch (sigma of 20 samples); the model's printed
-       parameters, pending with the model.
+     - The offset comes from the quant bench and its mismatch run. The model
+       bench runs the quant bench at the corner and on five fixed seeds, and
+       the model decides with the static offset plus three sigma.
+     - Row quant_offset_mismatch (sigma of 20 samples); the model bench's
+       printed parameters (quant_offset_mv, quant_offset_sigma_mv);
+       model_agreement.
    * - 20
      - At exactly 1.0 V DC the loop emits no -1 bit, so a full-scale DC run
        shows nothing.

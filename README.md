@@ -136,16 +136,41 @@ The target of 4 minutes for mod_dc at tt is met on schematic netlists and
 missed on the extracted layout; it stands in signoff/pending. The clean-clone
 CI run took 18 minutes 16 seconds (1096 s) on 8 cores.
 
-### 2.5 Not measured yet
+### 2.5 Model and logic
 
-The model (sndr_slow, sndr_typ), its agreement with the transistors, the
-logic's self-checking bench, reset test and flow, and the faults that need
-them are not built yet and stand in signoff/pending.
+The real-number model (model/dsm_model.sv, run in Icarus) takes its
+parameters from the block benches at the same corner, run inside the model
+bench: op-amp gain, feedback factor, loop bandwidth and .noise densities,
+each integrator's step (slew and settling), the loop's capacitances for kT/C,
+the quantizer's offset with three sigma of a five-seed mismatch run, and the
+summer's gain. The noise of the clocked circuit is an estimate from .noise,
+since ngspice has no periodic noise analysis. doc/datasheet.rst gives the
+model's equations and parameters. The rows of the model and the logic are
+these.
+
+| row | bench | netlist | limit | figure |
+|---|---|---|---|---|
+| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | SNDR_SLOW |
+| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | SNDR_TYP |
+| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | AGREEMENT |
+| logic_bench: failures | logic_bench | RTL and model | 0 | 0 |
+| logic_reset: unknown outputs after reset | logic_reset | RTL | 0 | 0 |
+| logic_route: routing violations | logic_flow | sky130hd | 0 | 0 |
+| logic_setup: worst setup slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | SETUP |
+| logic_hold: worst hold slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | HOLD |
+
+Three faults are planted by the faults check: tests/faults/tgl_pmos_gate.patch
+(input TG's PMOS gate on the wrong phase, caught by input_tg_ron),
+tests/faults/summer_x1_unit.patch (one summer x1 unit a side instead of two,
+caught by model_agreement) and tests/faults/valid_early.patch (valid one
+cycle early, caught by logic_bench). signoff/dsm_int1.toml plants the layout
+fault tests/faults/layout_ci1_swap.patch, caught by LVS.
 
 ## 3 Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and the
-Icarus co-simulation library, xschem, Magic, Icarus Verilog, Python 3 with venv
+Icarus co-simulation library, xschem, Magic, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts at $FLOW_HOME, Python 3 with venv
 and a Python with KLayout's module ($PYTHON_EXE, else python3), and `signoff`,
 the sign-off command of this machine. Only a run whose last line is SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failing item is on the
@@ -154,8 +179,10 @@ pending list.
     make run        # mod_dc at tt on the extracted dsm_int1, about 6 minutes, draws build/run/mod_dc_tt.png
     make test       # tests of the measurement and trim code (pytest)
     make layout     # dsm_int1 from layout/dsm_int1.tcl into build/layout/, with its picture
+    make logic      # reset test, testbench around the model and OpenROAD flow of dsm_ctrl, about 1 minute
     make crossings  # block benches at the crossing corners, outside CI
     make records    # the input switches' sine and the 0.9 V DC runs, outside CI
+    make model-records  # model SNDR sweep, idle tones and spectra at tt and ss_hot, outside CI
 
 `make netlist` writes build/xschem/*.spice from the schematics with the kit's
 xschemrc, and `make rtl` compiles the logic for d_cosim. `make run` prints the
@@ -178,9 +205,11 @@ moved). The bitstream mean error is 0.170%, as in the CI run.
 | xschem/ | leaf schematics |
 | spice/ | compositions dsm_int1, dsm_int2, dsm_top |
 | layout/ | Magic Tcl script of dsm_int1 and its picture script |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks and the logic's testbenches |
 | rtl/ | dsm_ctrl.sv |
-| python/ | measurement code, trim procedure, post-processing of the benches |
+| model/ | real-number model of the loop |
+| flow/ | OpenROAD flow settings, constraints and timing script of dsm_ctrl |
+| python/ | measurement code, trim procedure, post-processing of the benches, logic scripts |
 | tests/ | pytest tests, and planted faults in faults/ |
 | signoff/ | configurations, the locked limits, the pending list, and records/ for runs outside CI |
 | doc/ | design review, failure notes, crossings and records, plots |
