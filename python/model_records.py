@@ -32,7 +32,7 @@ SPECTRUM_DBFS = -1
 IDLE_DC_MV    = np.r_[np.arange(0.0, 5.0, 0.25), np.arange(5.0, 20.0 + 1e-9, 0.5)]
 IDLE_CORNER   = "tt"
 TONE_LIMIT_DB = 12.0         # height above the local floor that counts as a tone
-WORKERS       = 2
+WORKERS       = 2            # model runs at a time, --workers
 
 
 # ------------------------------------------------------------ runs
@@ -50,7 +50,18 @@ def record(binary, parameters, folder, name, amplitude=0.0, tone_hz=0.0, dc=0.0)
     }
 
 
-def run_all(jobs, binary, folder):
+def reseeded(path, work):
+    """Copy of a parameter file with the next seed. Every other run uses the
+    file's own seed, so all of them carry one noise sequence, and this run
+    tells its peaks from the loop's tones."""
+    values = model.read_parameters(path)
+    values["seed"] += 1
+    copy = Path(work) / f"{Path(path).stem}.seed{values['seed']:g}.params"
+    model.write_parameters(values, copy)
+    return str(copy)
+
+
+def run_all(jobs, binary, folder, workers=WORKERS):
     """jobs maps a name to (parameter file, amplitude, tone_hz, dc). A run that
     fails is kept as its error message."""
     def one(item):
@@ -60,7 +71,7 @@ def run_all(jobs, binary, folder):
         except MeasurementError as error:
             return name, {"error": str(error)}
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         return dict(pool.map(one, jobs.items()))
 
 
@@ -101,7 +112,14 @@ def idle_map(results):
                        height_db=height, level_dbfs=level, tone=height >= TONE_LIMIT_DB)
             spectra.append(spectrum_dbfs(result["levels"])[NOISE_BINS[0]:NOISE_BINS[1] + 1])
         rows.append(row)
-    return rows, np.array(spectra)
+    seed = results.get("idle_seed", {"error": "not run"})
+    check = {"dc_mv": float(IDLE_DC_MV[0])}
+    if "levels" in seed:
+        index, height, level = largest_tone(seed["levels"], NOISE_BINS)
+        check.update(bin=index, tone_hz=index * model.CLOCK_HZ / RECORD_CYCLES, height_db=height, level_dbfs=level)
+    else:
+        check["error"] = seed["error"]
+    return rows, np.array(spectra), check
 
 
 # ------------------------------------------------------------ plots
@@ -126,11 +144,11 @@ def plot_spectra(spectra, labels, path, level):
     figure, axes = plt.subplots(figsize=(6.0, 3.6))
     frequency = np.arange(RECORD_CYCLES // 2 + 1) * model.CLOCK_HZ / RECORD_CYCLES
     for corner, spectrum in spectra.items():
-        axes.semilogx(frequency[1:], spectrum[1:], linewidth=0.5, label=labels[corner])
+        axes.semilogx(frequency[1:], spectrum[1:], linewidth=0.5, alpha=0.7, label=labels[corner])
     band = NOISE_BINS[1] * model.CLOCK_HZ / RECORD_CYCLES
     axes.axvline(band, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlim(frequency[1], frequency[-1])
-    axes.set_ylim(-180, 5)
+    axes.set_ylim(-150, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS per bin (Hann, 65536 points)")
     axes.set_title(f"{level} dBFS 1 kHz input", fontsize=9)
@@ -150,7 +168,7 @@ def plot_idle(rows, spectra, label, path):
     step = model.CLOCK_HZ / RECORD_CYCLES
     frequency = np.arange(low, high + 1) * step
     image = top.pcolormesh(IDLE_DC_MV, frequency, spectra.T, shading="nearest", cmap="viridis",
-                           vmin=-160, vmax=-80)
+                           vmin=-130, vmax=-90)
     figure.colorbar(image, cax=figure.add_subplot(grid[0, 1]), label="dBFS per bin")
     top.set_ylabel("frequency (Hz)")
     top.set_title(label, fontsize=9)
@@ -222,6 +240,40 @@ def sweep_notes(corner, rows, limits, parameters):
     return notes
 
 
+def seed_notes(idle, check, seed, limit):
+    """The bin that most runs share, against the same input with the next seed."""
+    found = [row["bin"] for row in idle if "bin" in row]
+    if not found or "bin" not in check:
+        return paragraph(f"The run with seed {seed + 1:g} failed: {check.get('error')}.")
+    common = max(set(found), key=found.count)
+    share = [row for row in idle if row.get("bin") == common]
+    heights = [row["height_db"] for row in share]
+    first = next(row for row in idle if "bin" in row)
+    return paragraph(
+        f"Every run takes the parameter file's seed ({seed:g}), so all of them carry one noise sequence. "
+        f"The largest bin of {len(share)} of the {len(idle)} inputs is bin {common} "
+        f"({common * model.CLOCK_HZ / RECORD_CYCLES:.0f} Hz, {min(heights):.1f} to {max(heights):.1f} dB "
+        f"above the floor). The {first['dc_mv']:g} mV input run again with seed {seed + 1:g} has its "
+        f"largest bin at {check['tone_hz']:.0f} Hz, {check['height_db']:.1f} dB above the floor, where "
+        f"seed {seed:g} gave {first['tone_hz']:.0f} Hz and {first['height_db']:.1f} dB, "
+        + (f"so the {common * model.CLOCK_HZ / RECORD_CYCLES:.0f} Hz bin comes from the noise sequence, "
+           "not from the loop." if check["bin"] != common else
+           "so that bin stands out with either seed and comes from the loop."))
+
+
+def tone_notes(tones):
+    """Whether every tone found lies within two bins of the DC input times the clock."""
+    if not tones:
+        return []
+    step = model.CLOCK_HZ / RECORD_CYCLES
+    near = all(abs(row["tone_hz"] - row["dc_mv"] * 1e-3 * model.CLOCK_HZ) <= 2 * step for row in tones)
+    if not near:
+        return []
+    edge = NOISE_BINS[1] * step / model.CLOCK_HZ * 1e3
+    return paragraph("Each of these tones lies within two bins of the DC input times the clock rate, "
+                     f"which stays in band only below {edge:.2f} mV.")
+
+
 def write_doc(summary, path):
     corners = list(summary["sweep"])
     files = summary["relative_files"]
@@ -229,7 +281,7 @@ def write_doc(summary, path):
     low, high = summary["noise_bins"]
     step = model.CLOCK_HZ / summary["record_cycles"]
     limits = {"tt": 86, "ss_hot": 80}
-    runs = ", ".join(f"{corner} from {files[corner]}" for corner in corners)
+    runs = " and ".join(f"{files[corner]} ({corner})" for corner in corners)
 
     lines = [
         ".. " + "=" * 60,
@@ -242,9 +294,9 @@ def write_doc(summary, path):
     ]
     lines += paragraph(
         "These records were made with the real-number model (model/dsm_model.sv with rtl/dsm_ctrl.sv "
-        "and benches/model_tb.sv in Icarus) by ``make model-records``, outside CI. The model takes its "
-        "parameters from the files written by the model bench (``signoff sim signoff/dsm.toml model "
-        f"--corner CORNER``): {runs}. Every run settles for {summary['settle_cycles']} cycles after "
+        "and benches/model_tb.sv in Icarus) by python/model_records.py, outside CI. The model takes its "
+        f"parameters from the files that the model bench wrote, {summary['source']}, copied to "
+        f"{runs}. Every run settles for {summary['settle_cycles']} cycles after "
         f"reset and then records {summary['record_cycles']} cycles of the bitstream, which are measured "
         f"with a Hann window. The band is bins {low} to {high} ({low * step:.0f} Hz to "
         f"{high * step / 1e3:.0f} kHz), and the test tone is bin {summary['tone_bin']} "
@@ -308,6 +360,8 @@ def write_doc(summary, path):
     if failed:
         inputs = ", ".join(f"{row['dc_mv']:g}" for row in failed)
         lines += paragraph(f"The runs at {inputs} mV failed: {failed[0]['error']}.")
+    lines += tone_notes(tones)
+    lines += seed_notes(idle, summary["idle_seed"], summary["parameters"][corner]["seed"], limit)
     lines += figure("model_idle_tones.png", f"In-band spectrum and largest tone against DC input, model "
                     f"with the parameter file of the model bench at {corner}.")
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
@@ -315,7 +369,7 @@ def write_doc(summary, path):
 
 # ------------------------------------------------------------ main
 
-def measure(files, work):
+def measure(files, work, workers=WORKERS):
     parameters = {corner: model.read_parameters(path) for corner, path in files.items()}
     corners = list(files)
     tone_bin = coherent_bin(RECORD_CYCLES, model.CLOCK_HZ, TONE_HZ)
@@ -328,9 +382,10 @@ def measure(files, work):
             jobs[f"{corner}_{level}"] = (files[corner], 10 ** (level / 20), tone_hz, 0.0)
     for dc_mv in IDLE_DC_MV:
         jobs[f"idle_{dc_mv:g}"] = (files[IDLE_CORNER], 0.0, 0.0, dc_mv * 1e-3)
+    jobs["idle_seed"] = (reseeded(files[IDLE_CORNER], work), 0.0, 0.0, IDLE_DC_MV[0] * 1e-3)
     with tempfile.TemporaryDirectory(dir=work) as scratch:
         binary = model.compile_model(scratch)
-        results = run_all(jobs, binary, scratch)
+        results = run_all(jobs, binary, scratch, workers)
     if all("error" in result for result in results.values()):
         raise MeasurementError(f"every model run failed, the first with: {next(iter(results.values()))['error']}")
 
@@ -365,6 +420,10 @@ def main():
                         help="parameter file of a model run at CORNER (tt and ss_hot)")
     parser.add_argument("--work", default="build/model_records")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--source", default="in a run of ``signoff sim signoff/dsm.toml model --corner CORNER`` "
+                        "(build/signoff/dsm.sim.model/spec/model/CORNER/model.params)",
+                        help="where the parameter files come from, for the document")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="model runs at a time")
     parser.add_argument("--document-only", action="store_true",
                         help="redraw the plots and the document from the last runs")
     arguments = parser.parse_args()
@@ -379,13 +438,14 @@ def main():
         for corner in ("tt", "ss_hot"):
             if corner not in files:
                 raise MeasurementError(f"no parameter file for {corner}")
-        summary = measure(files, work)
+        summary = measure(files, work, arguments.workers)
 
     # figures
+    summary["source"] = arguments.source
     results = load(work, summary)
     corners = list(summary["files"])
     summary["sweep"] = sndr_sweep(results, corners, summary["tone_bin"])
-    summary["idle"], idle_spectra = idle_map(results)
+    summary["idle"], idle_spectra, summary["idle_seed"] = idle_map(results)
     spectra = {corner: spectrum_dbfs(results[f"{corner}_{SPECTRUM_DBFS}"]["levels"])
                for corner in corners if "levels" in results[f"{corner}_{SPECTRUM_DBFS}"]}
     labels = {corner: f"{corner} parameters, {summary['parameters'][corner]['temp_k']:g} K"

@@ -130,12 +130,13 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots of a signoff run")
     parser.add_argument("folders", nargs="+", type=Path, help="run folders, as build/signoff/dsm")
     parser.add_argument("--out", type=Path, default=Path("build/datasheet"))
+    parser.add_argument("--run", help="the run named in the titles, by default the folders' names")
     arguments = parser.parse_args()
     for folder in arguments.folders:
         if not folder.is_dir():
             raise MeasurementError(f"{folder}: no such run folder")
     arguments.out.mkdir(parents=True, exist_ok=True)
-    title = run_name(arguments.folders)
+    title = arguments.run or run_name(arguments.folders)
 
     figures = opamp_figures(arguments.folders)
     drawn = []

@@ -114,8 +114,13 @@ table below gives its rows.
 
 Each block's shortest bench was run at five crossing corners (make crossings),
 and the input switches' sine record and 0.9 V DC runs of the whole modulator
-were made once (make records). No row was missed at a crossing. doc/crossings.rst
-gives the figures.
+were made once (make records). No row was missed at a crossing.
+doc/crossings.rst gives the figures. The model's long records (SNDR against
+level at tt and ss_hot, idle tones over small DC inputs, the -1 dBFS spectrum)
+are in doc/model_records.rst, made by python/model_records.py (make model-
+records) with the parameter files of the CI run's model bench.
+doc/datasheet.rst is the datasheet, with plots drawn by
+python/plot_datasheet.py from the CI run folder.
 
 ### 2.4 Simulation time
 
@@ -131,10 +136,17 @@ capacitance.
 | mod_dc, 288 cycles, ff_cold | | 21 min |
 | mod_startup, 96 cycles, tt / ff_cold | | 2.0 / 5.0 min |
 | trim, one sample | 36 s | 53 s |
+| model bench, tt or ss_hot | | 4.2 min |
+| agreement, 264 cycles at tt with its model run | | 5.7 min |
+| logic_flow | | 1.2 min |
 
-The target of 4 minutes for mod_dc at tt is met on schematic netlists and
-missed on the extracted layout; it stands in signoff/pending. The clean-clone
-CI run took 18 minutes 16 seconds (1096 s) on 8 cores.
+The model bench, agreement and logic_flow times are the wall times of their
+single-thread runs in the clean-clone CI run, read from the run folders. The
+target of 4 minutes for mod_dc at tt is met on schematic netlists and missed
+on the extracted layout; it stands in signoff/pending. The clean-clone CI run
+took 27 minutes 41 seconds (1661 s) on 8 cores, of which 21 minutes were the
+rows (mod_dc at ff_cold, 21 minutes alone, is the longest job) and 5.5 minutes
+the faults, which run after them.
 
 ### 2.5 Model and logic
 
@@ -150,14 +162,14 @@ these.
 
 | row | bench | netlist | limit | figure |
 |---|---|---|---|---|
-| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | SNDR_SLOW |
-| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | SNDR_TYP |
-| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | AGREEMENT |
+| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | 87.99 |
+| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | 87.85 |
+| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | 2.95 |
 | logic_bench: failures | logic_bench | RTL and model | 0 | 0 |
 | logic_reset: unknown outputs after reset | logic_reset | RTL | 0 | 0 |
 | logic_route: routing violations | logic_flow | sky130hd | 0 | 0 |
-| logic_setup: worst setup slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | SETUP |
-| logic_hold: worst hold slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | HOLD |
+| logic_setup: worst setup slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | 240.27 |
+| logic_hold: worst hold slack, slow and fast, 5% derate (ns) | logic_flow | sky130hd | at least 0 | 0.239 |
 
 Three faults are planted by the faults check: tests/faults/tgl_pmos_gate.patch
 (input TG's PMOS gate on the wrong phase, caught by input_tg_ron),
