@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dsm import model                                             # noqa: E402
-from dsm.characterise import ERROR, CharacterisationError, characterise  # noqa: E402
+from dsm.characterise import TRANSIENT_SPICEINIT, CharacterisationError, characterise, run_ngspice  # noqa: E402,E501
 from dsm.measure import CLOCK_PERIOD, MeasurementError, crossing_times, sample_at  # noqa: E402
 from dsm.spectrum import rms_error_pct                            # noqa: E402
 from dsm.wrdata import read_table                                 # noqa: E402
@@ -27,10 +26,6 @@ SETTLE_CYCLES = 32
 WINDOW_CYCLES = 200
 AMPLITUDE = 0.5
 TONE_HZ = 1000.0
-
-# XSPICE bridges make ngspice cut trtol to 1; signoff/dsm.toml sets 20 for every deck
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset xtrtol=20\n"
-
 
 def standard_cells(names):
     """The kit's subckts of the logic's pin buffers, which no listed cell holds."""
@@ -56,15 +51,7 @@ def transistor_deck(header, netlist):
 
 def transistor_x1(folder, header, netlist, vdd):
     folder = Path(folder) / "transistors"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "agreement.sp").write_text(transistor_deck(header, netlist))
-    result = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "agreement.log").write_text(output)
-    errors = [line for line in output.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise CharacterisationError(f"agreement: ngspice failed ({'; '.join(errors[:2]) or result.returncode})")
+    run_ngspice("agreement", transistor_deck(header, netlist), folder, TRANSIENT_SPICEINIT)
 
     table = read_table(folder / "agreement.txt", ["time", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.p1)"])
     time = table["time"]

@@ -6,15 +6,20 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import step_bench
 from .measure import MeasurementError
 from .netlist_caps import loop_capacitances
+from .settling import step_response
+from .wrdata import read_table
 
 ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find a valid modelname|unable to open", re.I)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# XSPICE devices and the clocked benches run at the trtol that signoff/dsm.toml sets
+TRANSIENT_SPICEINIT = SPICEINIT + "set xtrtol=20\n"
 
 
 class CharacterisationError(MeasurementError):
@@ -39,20 +44,29 @@ def deck_text(deck, header, netlist, replace=()):
                       text, ".end", ""])
 
 
-def run_deck(name, deck, folder, header, netlist, figures, replace=()):
-    """Runs one deck in a folder of its own and returns the figures asked for."""
-    folder = Path(folder) / name
+def run_ngspice(name, text, folder, spiceinit=SPICEINIT):
+    """Runs one deck text in batch mode in folder, with its log beside it, and
+    returns ngspice's output; any error line or a non-zero status raises."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(deck_text(deck, header, netlist, replace))
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+    log = folder / f"{name}.log"
+    log.write_text(output)
 
     errors = [line for line in output.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         raise CharacterisationError(f"{name}: ngspice failed ({'; '.join(errors[:2]) or result.returncode}), "
-                                    f"see {folder / (name + '.log')}")
+                                    f"see {log}")
+    return output
+
+
+def run_deck(name, deck, folder, header, netlist, figures, replace=()):
+    """Runs one deck in a folder of its own and returns the figures asked for."""
+    folder = Path(folder) / name
+    output = run_ngspice(name, deck_text(deck, header, netlist, replace), folder)
     values = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -62,6 +76,15 @@ def run_deck(name, deck, folder, header, netlist, figures, replace=()):
     if missing:
         raise CharacterisationError(f"{name}: no {', '.join(missing)} in {folder / (name + '.log')}")
     return {figure: values[figure] for figure in figures}
+
+
+def run_step(name, state, folder, header, netlist, vdd, replace=()):
+    """Slew and settling of an integrator step bench, from the state it writes."""
+    folder = Path(folder) / name
+    run_ngspice(name, deck_text(BENCHES / f"{name}.sp", header, netlist, replace), folder, TRANSIENT_SPICEINIT)
+    positive, negative = f"v({state}p)", f"v({state}n)"
+    table = read_table(folder / f"{name}.txt", ["time", positive, negative, "v(p2)"])
+    return step_response(table["time"], table[positive] - table[negative], table["v(p2)"], vdd)
 
 
 # ------------------------------------------------------------ op-amp noise
@@ -83,7 +106,6 @@ def noise_terms(density_1k_nv, density_100k_nv):
 
 # ------------------------------------------------------------ all blocks at the corner
 
-BENCHES = ROOT / "benches"
 OTA_FIGURES = ["gain_db", "pm_deg", "beta", "ugf_mhz", "noise_1k_nv", "noise_100k_nv"]
 
 # The plan's output ranges of the op-amps (0.9 V +-0.3 V and +-0.45 V a side),
@@ -134,8 +156,8 @@ def characterise(folder, header, netlist, temp_c, vdd, quant_seeds=QUANT_SEEDS):
     ota2 = run_deck("int2_ac", BENCHES / "int2_ac.sp", folder, header, netlist, OTA_FIGURES)
     quant_static, quant_sigma = quantizer_offset(folder, header, netlist, quant_seeds)
     summer = run_deck("summer_tran", BENCHES / "summer_tran.sp", folder, header, netlist, ["summer_gain"])
-    step1 = step_bench.run("int1_step", header, netlist, folder / "int1_step", vdd)
-    step2 = step_bench.run("int2_step", header, netlist, folder / "int2_step", vdd)
+    step1 = run_step("int1_step", "x1", folder, header, netlist, vdd, int1_names)
+    step2 = run_step("int2_step", "x2", folder, header, netlist, vdd)
     caps = loop_capacitances(text, header)
     capacitance = {
         "cs1_f": (caps["cs1p"] + caps["cs1n"]) / 2, "ci1_f": (caps["ci1p"] + caps["ci1n"]) / 2,
