@@ -84,7 +84,8 @@ The table gives the figures of the sign-off runs. The netlist column says what
 was simulated: "model" is the real-number model with parameters from the block
 benches at that corner, "extracted" is the drawn dsm_int1 with every other
 block on its schematic, "schematic" is schematic netlists only. The runs are
-the clean-clone CI run of signoff/dsm.toml and signoff/dsm_int1.toml.
+the clean-clone CI runs of signoff/dsm.toml and signoff/dsm_int1.toml on
+commits e16d4a5 and 3a21a92, which gave the same figures.
 
 =============================================  ===========  ==========  ========  ========  ========  ========
 Figure (limit)                                 Bench        Netlist     tt        ss_hot    ss_cold   ff_cold
@@ -177,18 +178,18 @@ The quant bench resolves the offset in 1 mV steps, so the five samples read
 the same at both corners. The op-amps' output ranges (0.6 V and 0.9 V
 differential) are the plan's swing budgets, since no bench measures a clipping
 level. At -6 dBFS the model's x1 peaks at 0.44 V and x2 at 0.61 V. In the
-clean-clone CI run the model bench took 4.2 minutes at tt and at ss_hot (most
-of it in the block benches, the five quantizer mismatch runs among them), and
-the agreement run 5.7 minutes at tt, of which about 4.5 minutes are the
-transistor run of dsm_top (wall time of each single-thread run, read from its
-run folder).
+clean-clone CI run of commit e16d4a5 the model bench took 4.2 minutes at tt
+and at ss_hot (most of it in the block benches, the five quantizer mismatch
+runs among them), and the agreement run 5.7 minutes at tt, of which about 4.5
+minutes are the transistor run of dsm_top (wall time of each single-thread
+run, read from its run folder).
 
 7. Plots
 --------
 
-The plots below name their runs. Those of the model come from
-``make model-records`` with the parameter files that the model bench wrote at
-tt and ss_hot in the clean-clone CI run; doc/model_records.rst gives their
+The plots below name their runs. Those of the model come from ``make model-
+records`` with the parameter files that the model bench wrote at tt and ss_hot
+in the clean-clone CI run of commit e16d4a5; doc/model_records.rst gives their
 figures.
 
 The sweep's -6 dBFS point (0.501 V peak) reads 88.1 dB at tt and 88.0 dB at
@@ -214,12 +215,13 @@ Idle tones over small DC inputs, tt (model).
 .. image:: opamps.png
 
 DC gain and phase margin of both op-amps over the corners (int1_ac on the
-extracted dsm_int1, int2_ac on the schematic, clean-clone CI run).
+extracted dsm_int1, int2_ac on the schematic, clean-clone CI run of commit
+e16d4a5).
 
 .. image:: trim.png
 
 Input offset of the 40 mismatch samples before and after trim (trim, tt,
-extracted, clean-clone CI run).
+extracted, clean-clone CI run of commit e16d4a5).
 
 8. Layout
 ---------

@@ -56,8 +56,9 @@ cell's axis. Every bench that holds dsm_int1 simulates its extracted layout
 
 ## 2 Results
 
-The tables below give the figures of the CI run of `signoff run` on a clean
-clone (configurations dsm, kind models, and dsm_int1, kind analog). A limit is
+The tables below give the figures of the CI runs of `signoff run` on a clean
+clone of commits e16d4a5 and 3a21a92, which gave the same figures
+(configurations dsm, kind models, and dsm_int1, kind analog). A limit is
 the specification's; rows marked "project" are the project's own block
 budgets. The netlist column says what was simulated: "extracted" is the drawn
 dsm_int1 with every other block on its schematic, "schematic" is schematic
@@ -117,10 +118,10 @@ and the input switches' sine record and 0.9 V DC runs of the whole modulator
 were made once (make records). No row was missed at a crossing.
 doc/crossings.rst gives the figures. The model's long records (SNDR against
 level at tt and ss_hot, idle tones over small DC inputs, the -1 dBFS spectrum)
-are in doc/model_records.rst, made by python/model_records.py (make model-
-records) with the parameter files of the CI run's model bench.
-doc/datasheet.rst is the datasheet, with plots drawn by
-python/plot_datasheet.py from the CI run folder.
+are in doc/model_records.rst, made by python/model_records.py (make
+model-records) with the parameter files of the model bench in the CI run of commit
+e16d4a5. doc/datasheet.rst is the datasheet, with plots drawn by
+python/plot_datasheet.py from that run's folder.
 
 ### 2.4 Simulation time
 
@@ -141,12 +142,15 @@ capacitance.
 | logic_flow | | 1.2 min |
 
 The model bench, agreement and logic_flow times are the wall times of their
-single-thread runs in the clean-clone CI run, read from the run folders. The
+single-thread runs in the clean-clone CI run of commit e16d4a5, read from the
+run folders. The
 target of 4 minutes for mod_dc at tt is met on schematic netlists and missed
 on the extracted layout; it stands in signoff/pending. The clean-clone CI run
-took 27 minutes 41 seconds (1661 s) on 8 cores, of which 21 minutes were the
-rows (mod_dc at ff_cold, 21 minutes alone, is the longest job) and 5.5 minutes
-the faults, which run after them.
+of commit 3a21a92 took 24 minutes 20 seconds (1460 s) on 8 cores with nothing
+else running, of which 18 minutes were the rows (mod_dc at ff_cold, 21 minutes
+alone in the earlier run of commit e16d4a5, is the longest job) and 5.5 minutes
+the faults, which run after them. The run of commit e16d4a5 took 1661 s, with
+the model records sharing the cores for part of it, and gave the same figures.
 
 ### 2.5 Model and logic
 
