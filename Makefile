@@ -38,18 +38,21 @@ logic: rtl venv
 	$(PYTHON) python/logic_flow.py
 
 # ------------------------------------------------------------ layout
-layout: build/layout/dsm_int1.gds build/layout/dsm_int1.png
+# Each drawn block is one Magic script that sources layout/draw.tcl.
+BLOCKS := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+
+layout: $(patsubst %,build/layout/%.gds,$(BLOCKS)) $(patsubst %,build/layout/%.png,$(BLOCKS))
 
 # Magic exits 0 after a Tcl error in its script, so the log is checked too.
-build/layout/dsm_int1.gds: layout/dsm_int1.tcl
-	rm -rf build/layout
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* $@
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
-	  || { tail -5 build/layout/magic.log; exit 1; }
-	@! grep -B2 'Error parsing' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -5 build/layout/$*.log; exit 1; }
+	@! grep -B2 'Error parsing' build/layout/$*.log
 	@test -s $@
 
-build/layout/dsm_int1.png: build/layout/dsm_int1.gds layout/png.py
+build/layout/%.png: build/layout/%.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< $@ 1000
 
 # ------------------------------------------------------------ python
