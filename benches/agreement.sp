@@ -44,7 +44,8 @@ cdout  dout    0      5f
 
 * ---------------------------------------------------------- analysis
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p1)
-.tran 10n {264*tclk + 20n}
+.options klu
+.tran 20n {264*tclk + 20n}
 
 .control
 set wr_singlescale

@@ -33,6 +33,7 @@ cp2db   p2db    0       0.5p
 cqclk   qclk    0       20f
 
 .save v(clk) v(qclk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd_s)
+.options klu
 
 * ---------------------------------------------------------- measures
 * Each phase is taken as off when both it and its complement are off, and as

@@ -62,6 +62,7 @@ xcln   x1n     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
 .ic v(xint1.xota.cmc)={cmc_ic}
 .save v(x1p) v(x1n) v(p2) v(pb)
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

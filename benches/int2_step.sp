@@ -48,6 +48,7 @@ cwln   x2n     0      10f
 .ic v(xint2.xota.cmc)={cmc_ic}
 .save v(x2p) v(x2n) v(p2) v(pb)
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

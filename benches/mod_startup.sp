@@ -47,7 +47,8 @@ cdout  dout    0      5f
 * ---------------------------------------------------------- analysis
 .save v(clk) v(dout) v(xdut.p1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 +     v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn)
-.tran 10n {96*tclk + 20n}
+.options klu
+.tran 20n {96*tclk + 20n}
 
 .control
 set wr_singlescale

@@ -65,6 +65,7 @@ xcln   x1n     0      sky130_fd_pr__cap_mim_m3_1 W=14.8 L=14.8 MF=1
 * The trim procedure sets cmc_ic to the corner's own pb from an operating point.
 .ic v(xint1.xota.cmc)={cmc_ic}
 .save v(x1p) v(x1n) v(pb)
+.options klu
 .tran 10n {12.5*tclk + 20n}
 
 .end

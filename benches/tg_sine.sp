@@ -66,6 +66,7 @@ cqclk   qclk    0       20f
 
 * ---------------------------------------------------------- analysis
 .save v(p1d) v(bp) v(tp) v(bn) v(tn)
+.options klu
 .tran 10n {(settle + samples + 1)*tclk}
 
 .control

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dsm.characterise import extracted_int1                     # noqa: E402
+from dsm.characterise import extracted                          # noqa: E402
 from dsm.measure import CLOCK_PERIOD as PERIOD, MeasurementError, offset_mv, sample_at  # noqa: E402
 from dsm.ngspice import Session                                 # noqa: E402
 from dsm.search import sar_trim                                 # noqa: E402
@@ -31,7 +31,7 @@ def deck_text(header, netlist):
     body = BENCH.read_text()
 
     # An extracted dsm_int1 is flat, so ota1's nets inside it are xota_NAME.
-    if extracted_int1(Path(netlist).read_text()):
+    if extracted(Path(netlist).read_text(), "dsm_int1"):
         body = body.replace("xint1.xota.", "xint1.xota_")
 
     lines = [line for line in body.splitlines()[1:] if line.strip().lower() != ".end"]

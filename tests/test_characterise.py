@@ -4,7 +4,7 @@
 
 import pytest
 
-from dsm.characterise import CharacterisationError, deck_text, mismatch_header, noise_terms
+from dsm.characterise import CharacterisationError, deck_text, flat_names, mismatch_header, noise_terms
 from dsm.measure import MeasurementError
 
 
@@ -64,3 +64,11 @@ def test_mismatch_header_without_switch_fails(tmp_path):
     header.write_text("* garbled\n.temp 27\n")
     with pytest.raises(MeasurementError):
         mismatch_header(header, tmp_path, 1)
+
+
+def test_flat_names_only_for_the_extracted_integrator():
+    netlist = (".subckt dsm_int1 a b\nm1 xota_cmc a b b nfet\n.ends\n"
+               ".subckt dsm_int2 a b\nxota a b dsm_ota2\n.ends\n")
+    assert flat_names(netlist, "dsm_int1", "xint1") == [("xdut.xota.", "xdut.xota_"), ("xint1.xota.", "xint1.xota_")]
+    assert flat_names(netlist, "dsm_int2", "xint2") == []
+    assert flat_names(netlist, "dsm_quant", "xquant") == []

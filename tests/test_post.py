@@ -46,9 +46,16 @@ def figures(output):
 
 # ------------------------------------------------------------ mod_dc
 
+def mod_dc_table(time, clock, dout, x1=None, x2=None):
+    x1 = np.zeros_like(time) if x1 is None else x1
+    x2 = np.zeros_like(time) if x2 is None else x2
+    return {"time": time, "v(clk)": clock, "v(dout)": dout, "v(xdut.x1p)": 0.9 + x1 / 2,
+            "v(xdut.x1n)": 0.9 - x1 / 2, "v(xdut.x2p)": 0.9 + x2 / 2, "v(xdut.x2n)": 0.9 - x2 / 2}
+
+
 def test_mod_dc_of_an_ideal_pattern_is_exact(tmp_path):
     time, clock, dout = clock_and_bits([1, 1, 1, 0] * 73)
-    write_table(tmp_path / "mod_dc.txt", {"time": time, "v(clk)": clock, "v(dout)": dout})
+    write_table(tmp_path / "mod_dc.txt", mod_dc_table(time, clock, dout))
     done = run("mod_dc_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["mean_error_pct"] == pytest.approx(0, abs=1e-3)
@@ -56,9 +63,22 @@ def test_mod_dc_of_an_ideal_pattern_is_exact(tmp_path):
     assert figures(done.stdout)["minus_bits"] == 64
 
 
+def test_mod_dc_peaks_count_only_the_measured_cycles(tmp_path):
+    # x1 peaks at -0.4 V and x2 at +0.25 V inside the window; a 1 V start-up
+    # spike before cycle 32 is left out
+    time, clock, dout = clock_and_bits([1, 1, 1, 0] * 73)
+    x1 = -0.4 * np.abs(np.sin(2 * np.pi * time / (8 * PERIOD)))
+    x2 = 0.25 * np.abs(np.sin(2 * np.pi * time / (8 * PERIOD)))
+    x1[time < 10 * PERIOD] = 1.0
+    write_table(tmp_path / "mod_dc.txt", mod_dc_table(time, clock, dout, x1, x2))
+    values = figures(run("mod_dc_post.py", tmp_path).stdout)
+    assert values["x1_peak_v"] == pytest.approx(0.4, abs=0.002)
+    assert values["x2_peak_v"] == pytest.approx(0.25, abs=0.002)
+
+
 def test_mod_dc_of_an_inverted_pattern_is_two_hundred(tmp_path):
     time, clock, dout = clock_and_bits([0, 0, 0, 1] * 73)
-    write_table(tmp_path / "mod_dc.txt", {"time": time, "v(clk)": clock, "v(dout)": dout})
+    write_table(tmp_path / "mod_dc.txt", mod_dc_table(time, clock, dout))
     values = figures(run("mod_dc_post.py", tmp_path).stdout)
     assert values["mean_error_pct"] == pytest.approx(200, abs=1e-3)
     assert values["minus_bits"] == 192
@@ -71,7 +91,7 @@ def test_mod_dc_fails_on_missing_or_garbled_output(tmp_path):
     done = run("mod_dc_post.py", tmp_path)
     assert done.returncode != 0 and "mean_error_pct" not in done.stdout
     time, clock, dout = clock_and_bits([1, 1, 1, 0] * 20)
-    write_table(tmp_path / "mod_dc.txt", {"time": time, "v(clk)": clock, "v(dout)": dout})
+    write_table(tmp_path / "mod_dc.txt", mod_dc_table(time, clock, dout))
     done = run("mod_dc_post.py", tmp_path)
     assert done.returncode != 0 and "fewer than" in done.stderr
 

@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .measure import MeasurementError
+from .measure import MeasurementError, output_range
 from .netlist_caps import loop_capacitances
 from .settling import step_response
 from .wrdata import read_table
@@ -26,9 +26,16 @@ class CharacterisationError(MeasurementError):
     """A block simulation failed or did not print a figure that the model needs."""
 
 
-def extracted_int1(netlist_text):
-    """True where dsm_int1 is the extracted layout, whose ota1 nets are xota_NAME."""
-    return bool(re.search(r"^\.subckt dsm_int1 .*?\sxota_cmc\s.*?^\.ends", netlist_text, re.M | re.S | re.I))
+def extracted(netlist_text, cell):
+    """True where an integrator is the extracted layout, whose op-amp nets are xota_NAME."""
+    return bool(re.search(rf"^\.subckt {cell} .*?\sxota_cmc\s.*?^\.ends", netlist_text, re.M | re.S | re.I))
+
+
+def flat_names(netlist_text, cell, instance):
+    """Deck text replacements that name the op-amp's nets as an extracted layout does."""
+    if not extracted(netlist_text, cell):
+        return []
+    return [("xdut.xota.", "xdut.xota_"), (f"{instance}.xota.", f"{instance}.xota_")]
 
 
 def deck_text(deck, header, netlist, replace=()):
@@ -87,6 +94,15 @@ def run_step(name, state, folder, header, netlist, vdd, replace=()):
     return step_response(table["time"], table[positive] - table[negative], table["v(p2)"], vdd)
 
 
+def run_range(name, folder, header, netlist, replace=()):
+    """Differential output (V) at which an op-amp's gain in its integrator
+    falls to half, from the sweep that its range bench writes."""
+    folder = Path(folder) / name
+    run_ngspice(name, deck_text(BENCHES / f"{name}.sp", header, netlist, replace), folder)
+    table = read_table(folder / f"{name}.txt", ["vout", "gain"])
+    return output_range(table["vout"], table["gain"], RANGE_POINTS)
+
+
 # ------------------------------------------------------------ op-amp noise
 
 def noise_terms(density_1k_nv, density_100k_nv):
@@ -108,11 +124,8 @@ def noise_terms(density_1k_nv, density_100k_nv):
 
 OTA_FIGURES = ["gain_db", "pm_deg", "beta", "ugf_mhz", "noise_1k_nv", "noise_100k_nv"]
 
-# The plan's output ranges of the op-amps (0.9 V +-0.3 V and +-0.45 V a side),
-# differential; no bench measures a clipping level.
-LIMIT1_V = 0.6
-LIMIT2_V = 0.9
 SEED = 1
+RANGE_POINTS = 33
 
 # The quantizer's offset in the model is its static offset plus three sigma of
 # a short mismatch run of the quant bench at the same corner (fixed seeds).
@@ -149,15 +162,18 @@ def characterise(folder, header, netlist, temp_c, vdd, quant_seeds=QUANT_SEEDS):
     figures behind them (printed by the benches)."""
     folder = Path(folder)
     text = Path(netlist).read_text()
-    int1_names = [("xdut.xota.", "xdut.xota_"), ("xint1.xota.", "xint1.xota_")] if extracted_int1(text) else []
+    int1_names = flat_names(text, "dsm_int1", "xint1")
+    int2_names = flat_names(text, "dsm_int2", "xint2")
 
     ota1 = run_deck("int1_ac", BENCHES / "int1_ac.sp", folder, header, netlist, OTA_FIGURES + ["noise_uv"],
                     int1_names)
-    ota2 = run_deck("int2_ac", BENCHES / "int2_ac.sp", folder, header, netlist, OTA_FIGURES)
+    ota2 = run_deck("int2_ac", BENCHES / "int2_ac.sp", folder, header, netlist, OTA_FIGURES, int2_names)
+    range1 = run_range("int1_range", folder, header, netlist, int1_names)
+    range2 = run_range("int2_range", folder, header, netlist, int2_names)
     quant_static, quant_sigma = quantizer_offset(folder, header, netlist, quant_seeds)
     summer = run_deck("summer_tran", BENCHES / "summer_tran.sp", folder, header, netlist, ["summer_gain"])
     step1 = run_step("int1_step", "x1", folder, header, netlist, vdd, int1_names)
-    step2 = run_step("int2_step", "x2", folder, header, netlist, vdd)
+    step2 = run_step("int2_step", "x2", folder, header, netlist, vdd, int2_names)
     caps = loop_capacitances(text, header)
     capacitance = {
         "cs1_f": (caps["cs1p"] + caps["cs1n"]) / 2, "ci1_f": (caps["ci1p"] + caps["ci1n"]) / 2,
@@ -177,7 +193,7 @@ def characterise(folder, header, netlist, temp_c, vdd, quant_seeds=QUANT_SEEDS):
         "slew2_v_us": step2.slew_v_per_us, "tau2_ns": step2.tau_ns, "window2_ns": step2.window_ns,
         "white2_v2hz": white2, "flicker2_v2": flicker2, "ugf2_hz": ota2["ugf_mhz"] * 1e6,
         "csum_f": capacitance["csum_f"], "quant_offset_v": (quant_static + 3 * quant_sigma) / 1e3,
-        "limit1_v": LIMIT1_V, "limit2_v": LIMIT2_V, "seed": SEED,
+        "limit1_v": range1, "limit2_v": range2, "seed": SEED,
     }
     figures = {
         "ota1_gain_db": ota1["gain_db"], "ota1_pm_deg": ota1["pm_deg"], "ota1_beta": ota1["beta"],
@@ -188,7 +204,7 @@ def characterise(folder, header, netlist, temp_c, vdd, quant_seeds=QUANT_SEEDS):
         "ota2_ugf_mhz": ota2["ugf_mhz"], "ota2_white_nv": white2 ** 0.5 * 1e9,
         "ota2_flicker_1k_nv": (flicker2 / 1e3) ** 0.5 * 1e9,
         "ota2_slew_v_us": step2.slew_v_per_us, "ota2_tau_ns": step2.tau_ns,
-        "window_ns": step1.window_ns,
+        "window_ns": step1.window_ns, "ota1_range_v": range1, "ota2_range_v": range2,
         "cs1_pf": capacitance["cs1_f"] * 1e12, "ci1_pf": capacitance["ci1_f"] * 1e12,
         "cs2_pf": capacitance["cs2_f"] * 1e12, "ci2_pf": capacitance["ci2_f"] * 1e12,
         "csum_pf": capacitance["csum_f"] * 1e12,

@@ -156,3 +156,41 @@ def offset_mv(x1_start, x1_end, cycles=16, gain=0.3, limit=0.3):
     if abs(x1_start) > limit:
         raise MeasurementError(f"x1 is {x1_start:.3f} V at the window start, outside +-{limit} V")
     return -1e3 * (x1_end - x1_start) / (cycles * gain)
+
+
+# ------------------------------------------------------------ op-amp output range
+
+def half_gain_output(vout, gain):
+    """Differential output magnitude (V) at which the op-amp's gain falls to
+    half its value at the first point, along one branch of a sweep that steps
+    outward from zero output. Interpolated linearly in gain."""
+    vout = _samples(vout, "branch output")
+    gain = _samples(gain, "branch gain")
+    if vout.size != gain.size:
+        raise MeasurementError(f"branch output has {vout.size} points and its gain {gain.size}")
+    if gain[0] <= 0:
+        raise MeasurementError(f"gain at zero output is {gain[0]:g}")
+    below = np.flatnonzero(gain < gain[0] / 2)
+    if below.size == 0:
+        raise MeasurementError(f"gain stays above half to {abs(vout[-1]):.3f} V, the end of the sweep")
+    end = below[0]
+    magnitude = np.abs(vout[:end + 1])
+
+    # A solver that jumped to another operating point breaks the outward order.
+    if np.any(np.diff(magnitude) <= 0):
+        raise MeasurementError("branch output does not step outward before the gain falls to half")
+    g0, g1 = gain[end - 1], gain[end]
+    return float(magnitude[end - 1] + (gain[0] / 2 - g0) * (magnitude[end] - magnitude[end - 1]) / (g1 - g0))
+
+
+def output_range(vout, gain, points):
+    """The smaller half-gain output of the two branches of an output sweep:
+    points rows stepping up from zero, then points rows stepping down."""
+    vout = _samples(vout, "sweep output")
+    gain = _samples(gain, "sweep gain")
+    if vout.size != 2 * points or gain.size != 2 * points:
+        raise MeasurementError(f"sweep has {vout.size} outputs and {gain.size} gains, not 2 x {points}")
+    rising, falling = vout[1:points], vout[points + 1:]
+    if np.any(rising <= 0) or np.any(falling >= 0):
+        raise MeasurementError("the first branch must step up and the second down from zero")
+    return min(half_gain_output(vout[:points], gain[:points]), half_gain_output(vout[points:], gain[points:]))
