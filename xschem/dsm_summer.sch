@@ -293,46 +293,3 @@ C {lab_pin.sym} 1380 870 0 0 {name=l55 sig_type=std_logic lab=refn}
 N 1380 820 1500 820 {lab=vss}
 C {lab_pin.sym} 1500 820 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {as MRT1} 1390 854 0 0 0.2 0.2 {}
-
-T {wire loads} 0 1640 0 0 0.4 0.4 {}
-T {values are estimated wire loads} 0 1680 0 0 0.2 0.2 {}
-C {capa.sym} 60 1800 0 0 {name=CW1 m=1 value=3f}
-N 60 1770 60 1750 {lab=sump}
-C {lab_pin.sym} 60 1750 0 0 {name=l57 sig_type=std_logic lab=sump}
-N 60 1830 60 1850 {lab=vss}
-C {lab_pin.sym} 60 1850 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {capa.sym} 220 1800 0 0 {name=CW2 m=1 value=3f}
-N 220 1770 220 1750 {lab=sumn}
-C {lab_pin.sym} 220 1750 0 0 {name=l59 sig_type=std_logic lab=sumn}
-N 220 1830 220 1850 {lab=vss}
-C {lab_pin.sym} 220 1850 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} 380 1800 0 0 {name=CW3 m=1 value=1f}
-N 380 1770 380 1750 {lab=bup}
-C {lab_pin.sym} 380 1750 0 0 {name=l61 sig_type=std_logic lab=bup}
-N 380 1830 380 1850 {lab=vss}
-C {lab_pin.sym} 380 1850 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {capa.sym} 540 1800 0 0 {name=CW4 m=1 value=1f}
-N 540 1770 540 1750 {lab=bx1p}
-C {lab_pin.sym} 540 1750 0 0 {name=l63 sig_type=std_logic lab=bx1p}
-N 540 1830 540 1850 {lab=vss}
-C {lab_pin.sym} 540 1850 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {capa.sym} 700 1800 0 0 {name=CW5 m=1 value=1f}
-N 700 1770 700 1750 {lab=bx2p}
-C {lab_pin.sym} 700 1750 0 0 {name=l65 sig_type=std_logic lab=bx2p}
-N 700 1830 700 1850 {lab=vss}
-C {lab_pin.sym} 700 1850 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {capa.sym} 860 1800 0 0 {name=CW6 m=1 value=1f}
-N 860 1770 860 1750 {lab=bun}
-C {lab_pin.sym} 860 1750 0 0 {name=l67 sig_type=std_logic lab=bun}
-N 860 1830 860 1850 {lab=vss}
-C {lab_pin.sym} 860 1850 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {capa.sym} 1020 1800 0 0 {name=CW7 m=1 value=1f}
-N 1020 1770 1020 1750 {lab=bx1n}
-C {lab_pin.sym} 1020 1750 0 0 {name=l69 sig_type=std_logic lab=bx1n}
-N 1020 1830 1020 1850 {lab=vss}
-C {lab_pin.sym} 1020 1850 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 1180 1800 0 0 {name=CW8 m=1 value=1f}
-N 1180 1770 1180 1750 {lab=bx2n}
-C {lab_pin.sym} 1180 1750 0 0 {name=l71 sig_type=std_logic lab=bx2n}
-N 1180 1830 1180 1850 {lab=vss}
-C {lab_pin.sym} 1180 1850 0 0 {name=l72 sig_type=std_logic lab=vss}
