@@ -98,7 +98,7 @@ crossings: netlist rtl layout venv
 
 records: netlist rtl layout venv
 	@mkdir -p build/records
-	@for run in "tg_sine ss_cold" "mod_dc_tail tt_hiv_dc09" "mod_dc_tail ff_cold_dc09"; do \
+	@for run in "tg_sine ss_cold" "mod_dc_tail tt_hiv_dc09" "mod_dc_tail ff_cold_dc09" "mod_dc_tail ss_hot_dc09"; do \
 	  set -- $$run; echo "== $$1 at $$2"; \
 	  signoff sim $(RECORDS) $$1 --corner $$2 > build/records/$$1.$$2.txt 2>&1; \
 	  grep -E "^$$1 " build/records/$$1.$$2.txt || cat build/records/$$1.$$2.txt; \

@@ -67,6 +67,7 @@ xqn      sumn    0        sky130_fd_pr__cap_mim_m3_1  W=2.1 L=2.1 MF=1
 xqps     sumps   0        sky130_fd_pr__cap_mim_m3_1  W=2.1 L=2.1 MF=1
 xqns     sumns   0        sky130_fd_pr__cap_mim_m3_1  W=2.1 L=2.1 MF=1
 
+.options klu
 .control
 tran 0.2n 1.8u
 

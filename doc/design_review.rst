@@ -8,7 +8,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. A second reading of the plan and the specification
 added two cases (11 and 12), and a reading of the first cut's netlists and
-waveforms with a review of the revised plan added findings 13 to 21. The table
+waveforms with a review of the revised plan added findings 13 to 21. A third
+reading, of the signed-off design before the rest of the signal path was
+drawn, added findings 27 to 29. The table
 below gives each finding with its failing case, severity, fix and the test or
 run that covers it. "Pending" marks coverage that belongs to a later part and
 stands in signoff/pending.
@@ -203,3 +205,31 @@ The findings of both readings are listed in this table.
        and prints the rows whatever they show, and fails only where the
        simulation gave no figures.
      - make run on a fresh clone with an empty HOME.
+   * - 27
+     - The model clipped x1 and x2 at 0.6 and 0.9 V differential, the plan's
+       swing budgets, which no bench measured; at -1 dBFS the model's x2 sat
+       at its clip.
+     - medium
+     - The range benches int1_range and int2_range hold each op-amp in its
+       integrating phase, step its differential output out from zero in both
+       directions and read its own gain at its pins. The model bench takes
+       the smaller output at which that gain falls to half as the model's
+       clip at the corner.
+     - The model bench prints ota1_range_v and ota2_range_v at tt and
+       ss_hot; the SNDR sweep and the -1 dBFS record are made again from
+       them (make model-records).
+   * - 28
+     - The 0.9 V DC records ran at tt 1.98 V and ff_cold, where the tail is
+       tightest, and left out 1.62 V, where ota2's output range is least.
+     - medium
+     - The same record at ss_hot (1.62 V, 85 C), with mod_dc's x1 and x2
+       peaks printed.
+     - mod_dc_tail at ss_hot_dc09 (make records); doc/crossings.rst compares
+       the peaks with the measured ranges.
+   * - 29
+     - Op-amp noise, not kT/C, sets the noise floor: ota1's input pair adds
+       about 0.87 pF at each virtual ground, so its noise reaches the input
+       1.75 times larger.
+     - none
+     - None needed. Later power or SNDR work starts at ota1's input pair.
+     - None needed.
