@@ -65,17 +65,31 @@ lsrv     srvf    xdut.xota.cmc  1g
 
 * ---------------------------------------------------------- loop injection
 * A current across a break resistor is a series voltage of i R; a current
-* into its far node is the current injection.
-ivp      xdut.xota.d2p   x2p              dc 0 ac 0
-ivn      xdut.xota.d2n   x2n              dc 0 ac 0
+* into its far node is the current injection. The 10 uA across each resistor
+* reads its value at temperature as dV / 10 uA and moves the operating point
+* by 10 uV.
+ivp      xdut.xota.d2p   x2p              dc 10u ac 0
+ivn      xdut.xota.d2n   x2n              dc 10u ac 0
 iip      0               x2p              dc 0 ac 0
 iin      0               x2n              dc 0 ac 0
-iv1      xdut.xota.cmd   xdut.xota.cmg    dc 0 ac 0
+iv1      xdut.xota.cmd   xdut.xota.cmg    dc 10u ac 0
 ii1      0               xdut.xota.cmg    dc 0 ac 0
 
-* copy of the break resistor, read as an impedance
-rcal     cal     0        sky130_fd_pr__res_generic_m1 W=1 L=8
-ical     0       cal      dc 0 ac 1
+* ---------------------------------------------------------- node probes
+* Every inner node that the bench drives or reads gets a probe. A node that
+* the netlist does not hold exists only through the bench's own elements,
+* which the probe sees as an open circuit at 1 MHz. One that the probe alone
+* reaches is singular, and ngspice then reads it as exactly 1 ohm.
+ipr1     0  xdut.xota.d2p  dc 0 ac 0
+ipr2     0  xdut.xota.d2n  dc 0 ac 0
+ipr3     0  xdut.xota.cmd  dc 0 ac 0
+ipr4     0  xdut.xota.cmg  dc 0 ac 0
+ipr5     0  xdut.xota.cmc  dc 0 ac 0
+ipr6     0  xdut.xota.ts   dc 0 ac 0
+ipr7     0  xdut.xota.o1p  dc 0 ac 0
+ipr8     0  xdut.xota.o1n  dc 0 ac 0
+ipr9     0  xdut.vgp       dc 0 ac 0
+ipr10    0  xdut.vgn       dc 0 ac 0
 
 .control
 op
@@ -101,17 +115,52 @@ echo "tail_vsd_v = $&vtail"
 let stage1_mv = 1000 * v1err
 echo "stage1_cm_error_mv = $&stage1_mv"
 
+* break resistances
+* A value far from the drawn ohm means that an injection lands on a node the
+* circuit does not reach.
+let rp = abs(v(xdut.xota.d2p) - v(x2p))/10u
+let rn = abs(v(xdut.xota.d2n) - v(x2n))/10u
+let rc = abs(v(xdut.xota.cmd) - v(xdut.xota.cmg))/10u
+set rp_text = "$&rp"
+set rn_text = "$&rn"
+set rc_text = "$&rc"
+if rp < 0.1 | rp > 100 | rn < 0.1 | rn > 100 | rc < 0.1 | rc > 100
+  echo "Error: int2_ac break resistances $&rp, $&rn and $&rc ohm, an injected node is missing"
+  quit 1
+end
+
+* node check
+* A node that the netlist holds carries device capacitance and reads between
+* about 1 kohm and 100 kohm at 1 MHz.
+set probed = ( xdut.xota.d2p xdut.xota.d2n xdut.xota.cmd xdut.xota.cmg xdut.xota.cmc xdut.xota.ts xdut.xota.o1p xdut.xota.o1n xdut.vgp xdut.vgn )
+set index = 1
+foreach probe ipr1 ipr2 ipr3 ipr4 ipr5 ipr6 ipr7 ipr8 ipr9 ipr10
+  set node = $probed[$index]
+  alter $probe acmag = 1
+  ac lin 1 1meg 1meg
+  alter $probe acmag = 0
+  let impedance = mag(v($node))
+  if impedance > 1e9 | impedance < 10
+    echo "Error: int2_ac node $node is not in the netlist, $&impedance ohm at 1 MHz"
+    quit 1
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+
 * differential loop
 alter ivp acmag = 1
 alter ivn acmag = 1
 alter ivn acphase = 180
 ac dec 20 10 1g
+set dm_v = $curplot
 alter ivp acmag = 0
 alter ivn acmag = 0
 alter iip acmag = 1
 alter iin acmag = 1
 alter iin acphase = 180
 ac dec 20 10 1g
+set dm_i = $curplot
 alter iip acmag = 0
 alter iin acmag = 0
 
@@ -120,39 +169,43 @@ alter ivp acmag = 1
 alter ivn acmag = 1
 alter ivn acphase = 0
 ac dec 20 10 1g
+set cm_v = $curplot
 alter ivp acmag = 0
 alter ivn acmag = 0
 alter iip acmag = 1
 alter iin acmag = 1
 alter iin acphase = 0
 ac dec 20 10 1g
+set cm_i = $curplot
 alter iip acmag = 0
 alter iin acmag = 0
 
 * first-stage common-mode loop
 alter iv1 acmag = 1
 ac dec 20 10 1g
+set cm1_v = $curplot
 alter iv1 acmag = 0
 alter ii1 acmag = 1
 ac dec 20 10 1g
+set cm1_i = $curplot
+alter ii1 acmag = 0
 
 * loop gains, T = (Tv Ti - 1)/(Tv + Ti + 2)
-let rb     = ac2.v(cal)
-let tv     = -(ac1.v(xdut.xota.d2p) - ac1.v(xdut.xota.d2n))/(ac1.v(x2p) - ac1.v(x2n))
-let id     = ((ac2.v(x2p) - ac2.v(xdut.xota.d2p)) - (ac2.v(x2n) - ac2.v(xdut.xota.d2n)))/rb
+let tv     = -({$dm_v}.v(xdut.xota.d2p) - {$dm_v}.v(xdut.xota.d2n))/({$dm_v}.v(x2p) - {$dm_v}.v(x2n))
+let id     = ({$dm_i}.v(x2p) - {$dm_i}.v(xdut.xota.d2p))/$rp_text - ({$dm_i}.v(x2n) - {$dm_i}.v(xdut.xota.d2n))/$rn_text
 let ti     = id/(2 - id)
 let tdm    = (tv*ti - 1)/(tv + ti + 2)
-let tv     = -(ac3.v(xdut.xota.d2p) + ac3.v(xdut.xota.d2n))/(ac3.v(x2p) + ac3.v(x2n))
-let id     = ((ac4.v(x2p) - ac4.v(xdut.xota.d2p)) + (ac4.v(x2n) - ac4.v(xdut.xota.d2n)))/rb
+let tv     = -({$cm_v}.v(xdut.xota.d2p) + {$cm_v}.v(xdut.xota.d2n))/({$cm_v}.v(x2p) + {$cm_v}.v(x2n))
+let id     = ({$cm_i}.v(x2p) - {$cm_i}.v(xdut.xota.d2p))/$rp_text + ({$cm_i}.v(x2n) - {$cm_i}.v(xdut.xota.d2n))/$rn_text
 let ti     = id/(2 - id)
 let tcm    = (tv*ti - 1)/(tv + ti + 2)
-let tv     = -ac5.v(xdut.xota.cmd)/ac5.v(xdut.xota.cmg)
-let id     = (ac6.v(xdut.xota.cmg) - ac6.v(xdut.xota.cmd))/rb
+let tv     = -{$cm1_v}.v(xdut.xota.cmd)/{$cm1_v}.v(xdut.xota.cmg)
+let id     = ({$cm1_i}.v(xdut.xota.cmg) - {$cm1_i}.v(xdut.xota.cmd))/$rc_text
 let ti     = id/(1 - id)
 let tcm1   = (tv*ti - 1)/(tv + ti + 2)
 
 * op-amp gain at its own pins
-let aol    = (ac1.v(xdut.xota.d2p) - ac1.v(xdut.xota.d2n))/(ac1.v(xdut.vgp) - ac1.v(xdut.vgn))
+let aol    = ({$dm_v}.v(xdut.xota.d2p) - {$dm_v}.v(xdut.xota.d2n))/({$dm_v}.v(xdut.vgp) - {$dm_v}.v(xdut.vgn))
 let gain   = db(aol[0])
 echo "gain_db = $&gain"
 
@@ -219,8 +272,9 @@ echo "ugf_mhz = $&ugf_mhz"
 
 * input noise densities, for the model
 * Output noise times beta is the op-amp's input noise while the loop gain is high
-* (an estimate from .noise, since ngspice has no periodic noise analysis).
-noise v(x2p, x2n) ical dec 10 1k 100k
+* (an estimate from .noise, since ngspice has no periodic noise analysis). The
+* zero-valued injection source iip only names the input that .noise requires.
+noise v(x2p, x2n) iip dec 10 1k 100k
 setplot previous
 let density = onoise_spectrum*$beta_text*1e9
 let last    = length(density) - 1

@@ -60,14 +60,4 @@ xsw      tpp tpn bpp bpn vgp vgn x1p x1n x2p x2n vcm rst
 * op-amp
 xota     vgp vgn x2p x2n vcm v1cm pb p1 p1b p2 p2b vdd vss  dsm_ota2
 
-* wire loads
-cwtp     tpp  vss  3f    $ estimated wire load
-cwtn     tpn  vss  3f    $ estimated wire load
-cwbp     bpp  vss  3f    $ estimated wire load
-cwbn     bpn  vss  3f    $ estimated wire load
-cwgp     vgp  vss  3f    $ estimated wire load
-cwgn     vgn  vss  3f    $ estimated wire load
-cwxp     x2p  vss  10f   $ estimated wire load
-cwxn     x2n  vss  10f   $ estimated wire load
-
 .ends dsm_int2

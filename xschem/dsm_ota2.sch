@@ -453,46 +453,3 @@ T {50 fF unit} 1530 482 0 0 0.2 0.2 {}
 T {50 fF unit} 1710 482 0 0 0.2 0.2 {}
 T {50 fF unit} 1890 482 0 0 0.2 0.2 {}
 T {50 fF unit} 2070 482 0 0 0.2 0.2 {}
-
-T {wire loads} -1000 880 0 0 0.4 0.4 {}
-T {values are estimated wire loads} -1000 920 0 0 0.2 0.2 {}
-C {capa.sym} -940 1040 0 0 {name=CW1 m=1 value=3f}
-N -940 1010 -940 990 {lab=o1p}
-C {lab_pin.sym} -940 990 0 0 {name=l74 sig_type=std_logic lab=o1p}
-N -940 1070 -940 1090 {lab=vss}
-C {lab_pin.sym} -940 1090 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {capa.sym} -780 1040 0 0 {name=CW2 m=1 value=3f}
-N -780 1010 -780 990 {lab=o1n}
-C {lab_pin.sym} -780 990 0 0 {name=l76 sig_type=std_logic lab=o1n}
-N -780 1070 -780 1090 {lab=vss}
-C {lab_pin.sym} -780 1090 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {capa.sym} -620 1040 0 0 {name=CW3 m=1 value=5f}
-N -620 1010 -620 990 {lab=outp}
-C {lab_pin.sym} -620 990 0 0 {name=l78 sig_type=std_logic lab=outp}
-N -620 1070 -620 1090 {lab=vss}
-C {lab_pin.sym} -620 1090 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {capa.sym} -460 1040 0 0 {name=CW4 m=1 value=5f}
-N -460 1010 -460 990 {lab=outn}
-C {lab_pin.sym} -460 990 0 0 {name=l80 sig_type=std_logic lab=outn}
-N -460 1070 -460 1090 {lab=vss}
-C {lab_pin.sym} -460 1090 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {capa.sym} -300 1040 0 0 {name=CW5 m=1 value=3f}
-N -300 1010 -300 990 {lab=cmc}
-C {lab_pin.sym} -300 990 0 0 {name=l82 sig_type=std_logic lab=cmc}
-N -300 1070 -300 1090 {lab=vss}
-C {lab_pin.sym} -300 1090 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {capa.sym} -140 1040 0 0 {name=CW6 m=1 value=2f}
-N -140 1010 -140 990 {lab=cmg}
-C {lab_pin.sym} -140 990 0 0 {name=l84 sig_type=std_logic lab=cmg}
-N -140 1070 -140 1090 {lab=vss}
-C {lab_pin.sym} -140 1090 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {capa.sym} 20 1040 0 0 {name=CW7 m=1 value=2f}
-N 20 1010 20 990 {lab=vgp}
-C {lab_pin.sym} 20 990 0 0 {name=l86 sig_type=std_logic lab=vgp}
-N 20 1070 20 1090 {lab=vss}
-C {lab_pin.sym} 20 1090 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {capa.sym} 180 1040 0 0 {name=CW8 m=1 value=2f}
-N 180 1010 180 990 {lab=vgn}
-C {lab_pin.sym} 180 990 0 0 {name=l88 sig_type=std_logic lab=vgn}
-N 180 1070 180 1090 {lab=vss}
-C {lab_pin.sym} 180 1090 0 0 {name=l89 sig_type=std_logic lab=vss}
