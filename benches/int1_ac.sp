@@ -162,7 +162,8 @@ if rp < 0.1 | rp > 100 | rn < 0.1 | rn > 100 | rc < 0.1 | rc > 100
 end
 
 * ---------------------------------------------------------- node check
-* A node that the netlist holds carries device capacitance, far below 1 Gohm at 1 MHz.
+* A node that the netlist holds reads 1.8 to 120 kohm at 1 MHz at tt. A node that
+* the probe alone reaches is singular, and ngspice reads it as exactly 1 ohm.
 set probed = ( xdut.xota.d2p xdut.xota.d2n xdut.xota.cmd xdut.xota.ng xdut.xota.cmc xdut.xota.tail xdut.vgp xdut.vgn )
 set index = 1
 foreach probe ipr1 ipr2 ipr3 ipr4 ipr5 ipr6 ipr7 ipr8
@@ -171,7 +172,7 @@ foreach probe ipr1 ipr2 ipr3 ipr4 ipr5 ipr6 ipr7 ipr8
   ac lin 1 1meg 1meg
   alter $probe acmag = 0
   let impedance = mag(v($node))
-  if impedance > 1e9
+  if impedance > 1e9 | impedance < 10
     echo "node $node is not in the netlist: $&impedance ohm at 1 MHz"
     quit 1
   end
