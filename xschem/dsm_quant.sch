@@ -10,7 +10,6 @@ T {precharge} -760 -100 0 0 0.4 0.4 {}
 T {cross-coupled pair} -150 -100 0 0 0.4 0.4 {}
 T {precharge} 420 -100 0 0 0.4 0.4 {}
 T {tail and input pair} -480 470 0 0 0.4 0.4 {}
-T {latch wiring} -760 630 0 0 0.4 0.4 {}
 T {set and reset gates, blocked once locked} 920 -100 0 0 0.4 0.4 {}
 T {The first full-swing output sets the latch and raises lk,
 so the summer reset in p2 cannot flip a decision already taken.} 920 -60 0 0 0.2 0.2 {}
@@ -27,11 +26,11 @@ C {devices/iopin.sym} -900 600 0 1 {name=p8 lab=vss}
 
 N -900 0 3320 0 {lab=vdd}
 N -900 600 120 600 {lab=vss}
-N 940 400 3400 400 {lab=vss}
+N 940 400 3320 400 {lab=vss}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l1 lab=vss}
 N 940 500 3320 500 {lab=vdd}
 C {devices/lab_pin.sym} 940 500 0 0 {name=l2 lab=vdd}
-N 940 900 3400 900 {lab=vss}
+N 940 900 3320 900 {lab=vss}
 C {devices/lab_pin.sym} 940 900 0 0 {name=l3 lab=vss}
 
 N -620 0 -620 50 {lab=vdd}
@@ -126,33 +125,6 @@ C {sky130_fd_pr/nfet_01v8.sym} -20 520 0 0 {name=MT1 W=1.5 L=0.7 nf=1 mult=1 ad=
 T {weak tail keeps the pair
 saturated while op and on split} 140 500 0 0 0.2 0.2 {}
 
-N -700 690 -700 710 {lab=op}
-C {devices/lab_pin.sym} -700 690 0 0 {name=l18 lab=op}
-N -540 690 -540 710 {lab=on}
-C {devices/lab_pin.sym} -540 690 0 0 {name=l19 lab=on}
-N -380 690 -380 710 {lab=dp}
-C {devices/lab_pin.sym} -380 690 0 0 {name=l20 lab=dp}
-N -220 690 -220 710 {lab=dn}
-C {devices/lab_pin.sym} -220 690 0 0 {name=l21 lab=dn}
-N -700 770 -700 800 {lab=vss}
-N -540 770 -540 800 {lab=vss}
-N -380 770 -380 800 {lab=vss}
-N -220 770 -220 800 {lab=vss}
-N -760 800 -220 800 {lab=vss}
-C {devices/lab_pin.sym} -760 800 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} -700 740 0 0 {name=CW1 m=1 value=2f}
-T {estimated
-wire load} -640 722 0 0 0.2 0.2 {}
-C {devices/capa.sym} -540 740 0 0 {name=CW2 m=1 value=2f}
-T {estimated
-wire load} -480 722 0 0 0.2 0.2 {}
-C {devices/capa.sym} -380 740 0 0 {name=CW3 m=1 value=1f}
-T {estimated
-wire load} -320 722 0 0 0.2 0.2 {}
-C {devices/capa.sym} -220 740 0 0 {name=CW4 m=1 value=1f}
-T {estimated
-wire load} -160 722 0 0 0.2 0.2 {}
-
 N 1020 0 1020 50 {lab=vdd}
 N 1020 80 1120 80 {lab=vdd}
 N 1020 180 1120 180 {lab=vdd}
@@ -160,7 +132,7 @@ N 1120 180 1120 0 {lab=vdd}
 N 1020 110 1020 150 {lab=sx}
 C {devices/lab_wire.sym} 1020 130 0 0 {name=l23 lab=sx}
 N 1020 210 1020 290 {lab=s}
-N 1020 260 1440 260 {lab=s}
+N 1020 260 1640 260 {lab=s}
 N 1280 260 1280 290 {lab=s}
 C {devices/lab_wire.sym} 1380 260 0 0 {name=l24 lab=s}
 N 1020 350 1020 400 {lab=vss}
@@ -184,11 +156,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=MV3 W=0.42 L=0.15 nf=1 mult=1 
 T {minimum load
 on op} 1040 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=MV4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1440 260 1440 290 {lab=s}
-N 1440 350 1440 400 {lab=vss}
-C {devices/capa.sym} 1440 320 0 0 {name=CW5 m=1 value=1f}
-T {estimated
-wire load} 1455 350 0 0 0.2 0.2 {}
 
 N 1020 500 1020 550 {lab=vdd}
 N 1020 580 1120 580 {lab=vdd}
@@ -197,9 +164,9 @@ N 1120 680 1120 500 {lab=vdd}
 N 1020 610 1020 650 {lab=rx}
 C {devices/lab_wire.sym} 1020 630 0 0 {name=l28 lab=rx}
 N 1020 710 1020 790 {lab=r}
-N 1020 760 1440 760 {lab=r}
+N 1020 760 1280 760 {lab=r}
 N 1280 760 1280 790 {lab=r}
-C {devices/lab_wire.sym} 1380 760 0 0 {name=l29 lab=r}
+C {devices/lab_wire.sym} 1150 760 0 0 {name=l29 lab=r}
 N 1020 850 1020 900 {lab=vss}
 N 1280 850 1280 900 {lab=vss}
 N 1020 820 1120 820 {lab=vss}
@@ -219,13 +186,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 820 0 0 {name=MV7 W=0.42 L=0.15 nf=1 mult=1 
 T {minimum load
 on on} 1040 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 820 0 0 {name=MV8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1440 760 1440 790 {lab=r}
-N 1440 850 1440 900 {lab=vss}
-C {devices/capa.sym} 1440 820 0 0 {name=CW6 m=1 value=1f}
-T {estimated
-wire load} 1455 850 0 0 0.2 0.2 {}
 
-N 1440 260 1640 260 {lab=s}
 N 1640 260 1640 220 {lab=s}
 N 1640 220 1680 220 {lab=s}
 N 1720 0 1720 50 {lab=vdd}
@@ -234,7 +195,7 @@ N 1820 80 1820 0 {lab=vdd}
 N 1640 80 1680 80 {lab=qclk}
 C {devices/lab_pin.sym} 1640 80 0 0 {name=l33 lab=qclk}
 N 1720 110 1720 190 {lab=lkb}
-N 1720 150 2220 150 {lab=lkb}
+N 1720 150 2060 150 {lab=lkb}
 N 2060 150 2060 190 {lab=lkb}
 C {devices/lab_wire.sym} 1940 150 0 0 {name=l34 lab=lkb}
 N 1720 250 1720 290 {lab=ka}
@@ -264,11 +225,6 @@ set has taken} 1840 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MK3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 220 0 0 {name=MK4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 320 0 0 {name=MK5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2220 150 2220 180 {lab=lkb}
-N 2220 240 2220 400 {lab=vss}
-C {devices/capa.sym} 2220 210 0 0 {name=CW11 m=1 value=1f}
-T {estimated
-wire load} 2235 260 0 0 0.2 0.2 {}
 
 N 1720 500 1720 550 {lab=vdd}
 N 1720 580 1820 580 {lab=vdd}
@@ -290,19 +246,14 @@ N 2060 810 2060 900 {lab=vss}
 N 2060 780 2160 780 {lab=vss}
 N 2160 780 2160 900 {lab=vss}
 N 2060 670 2060 750 {lab=lk}
-N 2060 710 2220 710 {lab=lk}
-C {devices/lab_wire.sym} 2190 710 0 0 {name=l42 lab=lk}
+N 2060 710 2140 710 {lab=lk}
+C {devices/lab_wire.sym} 2120 710 0 0 {name=l42 lab=lk}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 580 0 0 {name=MK7 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MK6 W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {weak keeper,
 overridden by MK1} 1840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 640 0 0 {name=MK8 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 780 0 0 {name=MK9 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 2220 710 2220 740 {lab=lk}
-N 2220 800 2220 900 {lab=vss}
-C {devices/capa.sym} 2220 770 0 0 {name=CW12 m=1 value=1f}
-T {estimated
-wire load} 2235 810 0 0 0.2 0.2 {}
 
 N 2520 0 2520 50 {lab=vdd}
 N 2520 80 2620 80 {lab=vdd}
@@ -311,7 +262,7 @@ N 2620 180 2620 0 {lab=vdd}
 N 2520 110 2520 150 {lab=xb}
 C {devices/lab_wire.sym} 2520 130 0 0 {name=l43 lab=xb}
 N 2520 210 2520 290 {lab=qb}
-N 2520 260 2940 260 {lab=qb}
+N 2520 260 3180 260 {lab=qb}
 N 2780 260 2780 290 {lab=qb}
 C {devices/lab_wire.sym} 2880 260 0 0 {name=l44 lab=qb}
 N 2520 350 2520 400 {lab=vss}
@@ -336,11 +287,6 @@ T {hold} 2540 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 320 0 0 {name=MS7 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {set from
 op low} 2800 360 0 0 0.2 0.2 {}
-N 2940 260 2940 290 {lab=qb}
-N 2940 350 2940 400 {lab=vss}
-C {devices/capa.sym} 2940 320 0 0 {name=CW8 m=1 value=2f}
-T {estimated
-wire load} 2955 350 0 0 0.2 0.2 {}
 
 N 2520 500 2520 550 {lab=vdd}
 N 2520 580 2620 580 {lab=vdd}
@@ -349,7 +295,7 @@ N 2620 680 2620 500 {lab=vdd}
 N 2520 610 2520 650 {lab=xa}
 C {devices/lab_wire.sym} 2520 630 0 0 {name=l48 lab=xa}
 N 2520 710 2520 790 {lab=q}
-N 2520 760 2940 760 {lab=q}
+N 2520 760 3180 760 {lab=q}
 N 2780 760 2780 790 {lab=q}
 C {devices/lab_wire.sym} 2880 760 0 0 {name=l49 lab=q}
 N 2520 850 2520 900 {lab=vss}
@@ -375,13 +321,7 @@ T {hold} 2540 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 820 0 0 {name=MS3 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {reset from
 on low} 2800 860 0 0 0.2 0.2 {}
-N 2940 760 2940 790 {lab=q}
-N 2940 850 2940 900 {lab=vss}
-C {devices/capa.sym} 2940 820 0 0 {name=CW7 m=1 value=2f}
-T {estimated
-wire load} 2955 850 0 0 0.2 0.2 {}
 
-N 2940 260 3180 260 {lab=qb}
 N 3220 0 3220 50 {lab=vdd}
 N 3220 80 3320 80 {lab=vdd}
 N 3320 80 3320 0 {lab=vdd}
@@ -397,13 +337,7 @@ about 0.2 ns} 3340 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 320 0 0 {name=MB2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {half the pfet for a
 mid-rail threshold} 3040 330 0 0 0.2 0.2 {}
-N 3400 200 3400 230 {lab=bit}
-N 3400 290 3400 400 {lab=vss}
-C {devices/capa.sym} 3400 260 0 0 {name=CW9 m=1 value=5f}
-T {estimated
-wire load} 3415 300 0 0 0.2 0.2 {}
 
-N 2940 760 3180 760 {lab=q}
 N 3220 500 3220 550 {lab=vdd}
 N 3220 580 3320 580 {lab=vdd}
 N 3320 580 3320 500 {lab=vdd}
@@ -417,8 +351,3 @@ C {sky130_fd_pr/pfet_01v8.sym} 3200 580 0 0 {name=MB3 W=3 L=0.15 nf=1 mult=1 ad=
 T {matches MB1} 3340 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 820 0 0 {name=MB4 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matches MB2} 3040 830 0 0 0.2 0.2 {}
-N 3400 700 3400 730 {lab=bitb}
-N 3400 790 3400 900 {lab=vss}
-C {devices/capa.sym} 3400 760 0 0 {name=CW10 m=1 value=5f}
-T {estimated
-wire load} 3415 800 0 0 0.2 0.2 {}
