@@ -3,7 +3,7 @@
 * ---------------------------------------------------------- accuracy
 * The default reltol leaves about 1 mV of numerical error on the summer nodes,
 * as much as the input under test, so decisions near the threshold need 1e-5.
-.options reltol=1e-5 vntol=1e-8
+.options reltol=1e-5 vntol=1e-8 klu
 
 * ---------------------------------------------------------- timing
 .param tclk=488.28125n tedge=1n tstart=10n

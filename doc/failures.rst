@@ -185,3 +185,63 @@ beside x1p alone, 24 fF against 6 fF to x1n, so the sense saw differential
 swing as common mode. Fix: the cmc track between the x1p and x1n tracks
 (24 fF to each); mod_startup settles in 18 cycles at ff_cold (clean-clone
 CI run).
+
+6. Layout of dsm_int2 and dsm_summer
+------------------------------------
+
+6.1 The Cs2/Ci2 array failed DRC (capm.11). Cause: metal-3 top-plate lines in
+the row gaps ran 0.7 um from the MIM plates, where 1.34 um is needed to
+metal 3 of another net. Fix: the lines run in the middle of each gap, and each
+bottom plate drops a via onto a metal-2 line under its own row.
+
+6.2 A sense capacitor of ota2's CMFB sat 0.5 um from the x2p trunk (met3.3d,
+capm.11). Fix: the sense caps moved out to +-48.5 um and the switch columns to
++-54 um.
+
+6.3 LVS of dsm_int2 found cmc shorted to vdd. Cause: the sense caps' cmc line
+and the vdd line of the second-stage loads shared one x position. Fix: the vdd
+line moved to +-56 um.
+
+6.4 ota2's phase margin reads about 4 deg lower on the extracted layout than
+on the schematic (int2_ac, 82.6 against 86.9 deg at tt). Cause: about 95 fF of
+wiring on each virtual ground lowers beta from 0.229 to 0.184. The row holds
+55 deg, and the worst corner reads 78.2 deg (ff_cold).
+
+6.5 The extracted summer read 0.872 and 0.852 for the two input signs
+(summer_tran, tt), an offset of about 0.75 mV. Cause: the N bank's p2 trunk
+ran over its own top-plate reset's drain, 0.18 fF into sumn against 0.08 fF
+into sump. Fix: the two top-plate resets are mirrored so that each gate
+leaves toward the bus; both couplings are 0.082 fF and the two gains agree
+within 0.002.
+
+6.6 The extracted summer's gain was 0.872 against 0.95 on the schematic
+(summer_tran, tt). Cause: the top-plate tracks ran the full 60 um, 1.6 um
+apart, with 7.6 fF between sump and sumn. Fix: tracks that end just past
+their farthest unit, the resets beside the array and narrower risers; 0.891
+at tt and 0.884 at ff_cold, against a row of 0.85 to 1. A wider gap between
+the tracks made almost no difference.
+
+6.7 The summer's dummy ring failed DRC (met3.3d, m3.3cd, capm.11). Cause: its
+drop to vss ran between two bottom dummies, too close to their plates. Fix:
+the drop leaves from directly under two bottom dummies.
+
+7. Layout of dsm_quant
+----------------------
+
+7.1 The first quantizer layout decided in 2.99 ns at tt (quant, extracted),
+against a row of 3 ns at every corner. Cause: dp and op ran on long metal-3
+risers through a shared routing channel with qclk beside dp, about 17 fF
+between them. Fix: a compact comparator block under the logic rows, with the
+set gates beside it and the latch moved toward the axis; 2.18 ns at tt and
+2.96 ns at ss_cold. About 5 fF on each of dp and dn and 6 fF on op and on
+remain, each fF costing about 0.055 ns, so ss_cold keeps only 42 ps of
+margin. A metal-3 bypass of the drain column, a gate line stepped away from
+the drain column and metal 4 for the dp run were each tried and gave no gain.
+
+7.2 The guard rings failed metal-1 width and contact spacing at their
+corners. Cause: contact rows drawn at full length on two sides of a corner.
+Fix: side rows at half length, on the sides that are joined only.
+
+7.3 A metal-2 notch appeared at the L = 0.5 um keeper device MK7. Cause: its
+column via pad sat under 0.14 um from a jog. Fix: full-height metal-2 steps
+onto the lanes.

@@ -1,5 +1,5 @@
 # ============================================================
-# png.py -- picture of the drawn first integrator
+# png.py -- picture of a drawn block
 # ============================================================
 
 import sys
