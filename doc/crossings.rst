@@ -10,8 +10,10 @@ with a high supply, and move the passives with the transistors. Each block's
 shortest bench was also run once at the corners where the ranges cross the
 other way, by ``make crossings`` (signoff sim of signoff/records/records.toml).
 dsm_int1 is the extracted layout in these runs (int1_ac was run again on the
-final layout, with the CMFB control track between the outputs), and every
-other block is its schematic. The longer records come from ``make records``.
+final layout, with the CMFB control track between the outputs). int2_ac,
+summer_tran and quant were run again once dsm_int2, dsm_summer and dsm_quant
+were drawn, on their extracted layouts. The clock, bias and trim benches ran
+on schematics. The longer records come from ``make records``.
 
 1. Crossing corners
 -------------------
@@ -86,15 +88,15 @@ worst figure of each row over the five corners and the corner that set it.
    * - int2_ac
      - gain_db, pm_deg
      - at least 60, 55
-     - 75.4 (ff_hot_lowv), 82.5 (ss_cold_rclow)
+     - 75.4 (ff_hot_lowv), 77.1 (ss_cold_rclow)
    * - int2_ac
      - cm_pm_deg, cm1_pm_deg
      - at least 45
-     - 104.6 (ss_cold_rclow), 94.1 (ff_hot_lowv)
+     - 103.6 (ss_cold_rclow), 94.7 (ff_hot_lowv)
    * - quant
      - quant_offset_mv, quant_tdec_ns
      - within 10, at most 3
-     - 0, 2.29 (ss_cold)
+     - 0, 2.96 (ss_cold and ss_cold_rclow)
    * - clkgen
      - nonoverlap_min_ns, nonoverlap_max_ns
      - 3 to 15
@@ -118,7 +120,7 @@ worst figure of each row over the five corners and the corner that set it.
    * - summer_tran
      - summer_gain
      - 0.85 to 1
-     - 0.9355 (ss_cold_rclow)
+     - 0.8843 (ss_cold_rclow)
    * - tg_ron
      - tg_ron_max_ohm
      - at most 3000
@@ -127,7 +129,15 @@ worst figure of each row over the five corners and the corner that set it.
 The passives moved against the transistors matter most to the clock
 generator, whose non-overlap and delays are RC products (5.1 to 8.5 ns of
 non-overlap), and to ota1's phase margin through its zero resistors (84.6 to
-92.9 deg at the fast corners). Neither comes near its row.
+92.9 deg at the fast corners). Neither comes near its row. On the drawn
+layouts the low passives move ota2's phase margin from 82.4 deg (ss_cold) to
+77.1 deg (ss_cold_rclow), with its loop crossing at 29.5 MHz against 26.3 MHz.
+
+The quantizer's decision time is the tightest figure: 2.96 ns at ss_cold
+against its 3 ns row, and 2.88 to 3.08 ns over the 20 mismatch samples that
+signoff sim also ran at ss_cold (the row holds the run without mismatch). The
+decision window is at least 5 ns at every corner, so a decision of 3.1 ns
+still lands before p2d.
 
 3. Sampled input charge
 -----------------------
@@ -167,13 +177,18 @@ HD3 at -86.5 dBFS for a full-scale input falls by about 12 dB at the
 -----------
 
 0.9 V DC is the largest input that still makes the loop emit -1 bits, so it
-gives the largest bottom-plate steps. mod_dc_tail (mod_dc with ota1's tail
-recorded) ran at tt with 1.98 V and at ff_cold with the input at 0.9 V, on the
-extracted dsm_int1.
+gives the largest bottom-plate steps and the largest x2. mod_dc_tail (mod_dc
+with ota1's tail recorded) ran at tt with 1.98 V and at ff_cold, where the
+tail is tightest, on the extracted dsm_int1 with the rest of the signal path on
+its schematic, and at ss_hot (1.62 V, 85 C), where the op-amps' output ranges
+are least, with dsm_int1, dsm_int2, dsm_summer and dsm_quant all extracted
+(make records, corner ss_hot_dc09).
 
 The table gives the figures over cycles 33 to 288. The bitstream mean is the
 triangular mean of y (0.9 ideal); the lowest tail source-drain voltage is
-taken against the supply source.
+taken against the supply source. The x1 and x2 peaks are the largest
+differential outputs over the same cycles, which the two earlier runs did not
+print.
 
 .. list-table::
    :header-rows: 1
@@ -181,23 +196,43 @@ taken against the supply source.
    * - figure
      - tt, 1.98 V, 27 C
      - ff_cold
+     - ss_hot
    * - lowest virtual ground (V)
      - -0.049
      - -0.033
+     - 0.164
    * - highest virtual ground (V)
      - 0.470
      - 0.472
+     - 0.522
    * - lowest tail source-drain voltage (V)
      - 1.137
      - 1.173
+     - 0.630
    * - -1 bits of 256
+     - 13
      - 13
      - 13
    * - bitstream mean
      - 0.9004
      - 0.9006
+     - 0.9006
+   * - x1 peak (V differential)
+     -
+     -
+     - 0.540
+   * - x2 peak (V differential)
+     -
+     -
+     - 0.897
 
 The virtual grounds stay above the -0.2 V of the vg_min row at the largest
-input that steps the bottom plates. At these supplies the tail keeps more
+input that steps the bottom plates. At the high supplies the tail keeps more
 than 1.1 V, and the pair's own source-drain voltage (int1_ac, 0.25 V at
 ff_cold) is the tighter one.
+
+At ss_hot the model bench measures the output at which each op-amp's gain in
+its integrator falls to half (int1_range and int2_range) as 0.95 V for ota1
+and 0.99 V for ota2, differential. x1 peaks at 57 % of its range and x2 at
+91 %, so ota2 is the op-amp that a larger input or a lower supply would clip
+first.
