@@ -37,6 +37,15 @@ rtrim3 trim3_s trim3  50
 vtrim4 trim4_s 0      {vdd}
 rtrim4 trim4_s trim4  50
 
+* ---------------------------------------------------------- decision time steps
+* The quantizer's latch settles within 4 ns of the clk fall. At trtol 20 the
+* time step there grows to 0.9 ns, and one implicit step across the latch's
+* lock can put it back in its old state. This source drives only its own
+* resistor and puts a breakpoint every 1 ns over the 4 ns after each clk fall,
+* so that the simulator resolves each decision.
+vtick  tick    0      pulse(0 1 {10n + tclk/2 + 1n} 1n 1n 1n {tclk})
+rtick  tick    0      1meg
+
 * ---------------------------------------------------------- modulator
 xdut inp inn refp refn ibias clk rst_n trim0 trim1 trim2 trim3 trim4 dout valid vdd 0 dsm_top
 cdout  dout    0      5f

@@ -51,6 +51,10 @@ cdout  dout    0      5f
 .tran 20n {96*tclk + 20n}
 
 .control
+* The settling window is 10 mV. At trtol 20 ota2's output common mode jumped
+* by up to 14 mV in single cycles (ss_hot), and the jumps moved with the time
+* steps, so this run takes trtol 7, at about 1.6 times the CPU.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -75,16 +75,27 @@ alterparam offset = $&offset_v
 reset
 tran 1n 7u
 let delays = vector(8)
+let missed = 0
 let k = 0
 while k < 8
   let tbefore = tdecide + (k + 4) * tclk - 5n
   meas tran tclock when v(qclk)=half rise=1 td=$&tbefore > /dev/null
   meas tran tbit when v(bit)=half cross=1 td=$&tbefore > /dev/null
   let delays[k] = tbit - tclock
+  let tafter = tclock + tclk / 4
+  meas tran vbefore find v(bit) at=$&tbefore > /dev/null
+  meas tran vafter find v(bit) at=$&tafter > /dev/null
+  if (vbefore > half) = (vafter > half)
+    let missed = missed + 1
+  end
   let k = k + 1
 end
 let quant_tdec_ns = vecmax(delays) * 1e9
 echo "quant_tdec_ns = $&quant_tdec_ns"
+
+* Each decision reverses the last, so bit must still differ from its old
+* value a quarter period later; a latch that falls back counts here.
+echo "quant_held_errors = $&missed"
 .endc
 
 .end

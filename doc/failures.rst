@@ -158,6 +158,30 @@ dsm_int1 a sample takes 53 s.
 only. Fix: the trim procedure reads pb from an operating point at each supply
 and temperature and sets the .ic from it.
 
+4.10 With every signal-path block drawn, mod_startup took 86 cycles at
+ss_cold and 61 at tt, and mod_dc at ss_cold swung x1 to 0.99 V and x2 to
+1.41 V (clean-clone CI run). Cause: in some cycles the extracted quantizer's
+latch fell back to its old state 2 to 4 ns after deciding, so the reference
+DAC took the previous bit. The latch was fully set (q 1.65 V, qb 0 V) when
+its lock released the set input, and one implicit time step of up to 0.9 ns
+at trtol 20 across that moment put it back. The quantizer alone, and the
+modulator at trtol 7, held every decision. Fix: mod_dc and agreement put a
+breakpoint every 1 ns over the 4 ns after each clk fall, from a source that
+drives only its own resistor; mod_dc at ss_cold then swings x1 to 0.53 V,
+and mod_dc at tt takes 3.6 minutes of CPU. Breakpoints every 0.5 ns also
+worked but cost 1.5 times the CPU, and every 1.5 ns did not work. The quant
+bench now also counts decisions that are not held a quarter period later
+(quant_held).
+
+4.11 With the breakpoints, mod_startup still took 54 to 59 cycles at ss_hot.
+Cause: ota2's output common mode jumped by up to 14 mV in single cycles at
+trtol 20, against a 10 mV settling window, and the jumps came and went with
+the time steps (26 cycles without the breakpoints, 59 with them). Fix:
+mod_startup runs at trtol 7 (set xtrtol in its control block, since the
+configuration's xtrtol overrides a deck's trtol option) and settles in 16,
+19, 20 and 17 cycles at tt, ss_hot, ss_cold and ff_cold, at about 1.6 times
+the CPU.
+
 5. Layout of dsm_int1
 ---------------------
 
