@@ -73,8 +73,8 @@ clean:
 # signoff sim exits 1 on any missed row, so the run fails only where the
 # simulation gave no figures, and the picture is drawn whatever the rows show.
 run: netlist rtl layout venv
-	@echo "make run: dsm_top at tt, +0.5 V DC for 288 clock cycles (mod_dc), on the extracted dsm_int1;"
-	@echo "about 6 minutes of CPU, printing nothing until it ends"
+	@echo "make run: dsm_top at tt, +0.5 V DC for 288 clock cycles (mod_dc), on the extracted signal path;"
+	@echo "about 4 minutes of CPU, printing nothing until it ends"
 	@mkdir -p build/run
 	@signoff sim signoff/dsm.toml mod_dc --corner tt | tee build/run/mod_dc_tt.txt
 	@grep -q '^mod_dc tt: .*mean_error_pct=' build/run/mod_dc_tt.txt \

@@ -82,28 +82,31 @@ no unknown output after reset), and the stock OpenROAD flow on sky130hd
 
 The table gives the figures of the sign-off runs. The netlist column says what
 was simulated: "model" is the real-number model with parameters from the block
-benches at that corner, "extracted" is the drawn dsm_int1 with every other
-block on its schematic, "schematic" is schematic netlists only. The runs are
-the clean-clone CI runs of signoff/dsm.toml and signoff/dsm_int1.toml on
-commits e16d4a5 and 3a21a92, which gave the same figures.
+benches at that corner, "extracted" is the drawn dsm_int1, dsm_int2,
+dsm_summer and dsm_quant extracted with dsm_clkgen, dsm_bias and dsm_trim on
+their schematics. The runs are the clean-clone CI run of signoff/dsm.toml and
+the four drawn blocks' configurations on commit 3e8f1e8, each of which ended
+in SIGNOFF PASS.
 
 =============================================  ===========  ==========  ========  ========  ========  ========
 Figure (limit)                                 Bench        Netlist     tt        ss_hot    ss_cold   ff_cold
 =============================================  ===========  ==========  ========  ========  ========  ========
-SNDR, -6 dBFS 1 kHz (>= 80 at ss_hot, dB)      model        model       87.85     87.99
-x1 RMS, model against dsm_top (<= 10 %)        agreement    extracted   2.95
-bitstream mean error, +0.5 V DC (<= 1 %)       mod_dc       extracted   0.170     0.218     0.194     0.170
-power (<= 1.5 mW at tt)                        mod_dc       extracted   0.500
-start-up (<= 32 cycles)                        mod_startup  extracted   16        19        20        18
+SNDR, -6 dBFS 1 kHz (>= 80 at ss_hot, dB)      model        model       88.27     87.94
+x1 RMS, model against dsm_top (<= 10 %)        agreement    extracted   4.57
+bitstream mean error, +0.5 V DC (<= 1 %)       mod_dc       extracted   0.170     0.194     0.194     0.170
+power (<= 1.5 mW at tt)                        mod_dc       extracted   0.506
+start-up (<= 32 cycles)                        mod_startup  extracted   16        19        20        17
 ota1 DC gain (>= 60 dB)                        int1_ac      extracted   69.7      70.2      71.1      66.8
 ota1 phase margin (>= 55 deg)                  int1_ac      extracted   88.7      94.1      96.7      84.1
 ota1 CM loop phase margin (>= 45 deg)          int1_ac      extracted   86.2      87.3      84.8      85.5
-ota2 DC gain (>= 60 dB)                        int2_ac      schematic   77.8      75.9      78.5      78.4
-ota2 phase margin (>= 55 deg)                  int2_ac      schematic   86.6      91.8      88.0      82.0
-ota2 CM loop phase margin (>= 45 deg)          int2_ac      schematic   107.2     108.1     106.4     106.7
+ota2 DC gain (>= 60 dB)                        int2_ac      extracted   77.8      75.9      78.5      78.4
+ota2 phase margin (>= 55 deg)                  int2_ac      extracted   82.6      87.0      82.4      78.2
+ota2 CM loop phase margin (>= 45 deg)          int2_ac      extracted   106.6     107.3     105.1     106.2
+quantizer decision, 1 mV (<= 3 ns)             quant        extracted   2.18      2.80      2.96      1.74
+summer gain (0.85 to 1)                        summer_tran  extracted   0.891     0.897     0.897     0.884
 offset after trim, worst of 40 (<= 1.5 mV)     trim         extracted   0.596
 offset before trim, sigma of 40 (mV)           trim         extracted   1.905
-trimmed offset drift, supply (mV)              trim         extracted   0.182
+trimmed offset drift, supply (mV)              trim         extracted   0.183
 trimmed offset drift, temperature (mV)         trim         extracted   0.225
 logic testbench failures (0)                   logic_bench  RTL         0
 unknown outputs after reset (0)                logic_reset  RTL         0
@@ -135,6 +138,9 @@ corner, made inside the model and agreement benches:
 - each op-amp's input noise, white and 1/f, from .noise densities at 1 kHz and
   100 kHz (an estimate, since ngspice has no periodic noise analysis), with
   the white part folded over the closed-loop bandwidth,
+- each op-amp's output range, the differential output at which its gain in
+  the integrator falls to half (int1_range, int2_range), at which the model
+  clips x1 and x2,
 - the quantizer's static offset (quant) plus three sigma of five fixed-seed
   mismatch samples of the same bench, and the summer's gain (summer_tran).
 
@@ -157,48 +163,51 @@ ota1 1/f noise at 1 kHz         61.9      63.3      int1_ac, .noise at 1 kHz
 (nV/rtHz)
 ota1 slew rate (V/us)           28.7      22.3      int1_step
 ota1 settling tau (ns)          12.5      15.9      int1_step
+ota1 output range (V diff.)     1.29      0.95      int1_range
 integrating window (ns)         236.6     232.5     int1_step
 ota2 DC gain (dB)               77.8      75.9      int2_ac
-ota2 feedback factor            0.229     0.164     int2_ac
-ota2 white noise (nV/rtHz)      29.5      22.0      int2_ac
-ota2 slew rate (V/us)           50.3      32.5      int2_step
-ota2 settling tau (ns)          7.11      10.66     int2_step
+ota2 feedback factor            0.184     0.159     int2_ac
+ota2 white noise (nV/rtHz)      25.3      22.7      int2_ac
+ota2 slew rate (V/us)           47.7      20.7      int2_step
+ota2 settling tau (ns)          7.32      11.22     int2_step
+ota2 output range (V diff.)     1.31      0.99      int2_range
 Cs1 / Ci1 a side (pF)           1.022 /   1.156 /   netlist, extracted dsm_int1
                                 3.406     3.853
-Cs2 / Ci2 a side (pF)           0.357 /   0.413 /   netlist
+Cs2 / Ci2 a side (pF)           0.357 /   0.413 /   netlist, extracted dsm_int2
                                 0.510     0.590
-summer capacitance a side (pF)  0.204     0.236     netlist
+summer capacitance a side (pF)  0.204     0.236     netlist, extracted dsm_summer
 quantizer offset, static (mV)   0         0         quant
-quantizer offset sigma (mV)     2.41      2.41      quant, 5 fixed seeds
-offset used by the model (mV)   7.22      7.22      static + 3 sigma
-summer gain                     0.936     0.936     summer_tran
+quantizer offset sigma (mV)     5.52      5.52      quant, 5 fixed seeds
+offset used by the model (mV)   16.57     16.57     static + 3 sigma
+summer gain                     0.891     0.897     summer_tran
 ==============================  ========  ========  ==============================
 
-The quant bench resolves the offset in 1 mV steps, so the five samples read
-the same at both corners. The op-amps' output ranges (0.6 V and 0.9 V
-differential) are the plan's swing budgets, since no bench measures a clipping
-level. At -6 dBFS the model's x1 peaks at 0.44 V and x2 at 0.61 V. In the
-clean-clone CI run of commit e16d4a5 the model bench took 4.2 minutes at tt
-and at ss_hot (most of it in the block benches, the five quantizer mismatch
-runs among them), and the agreement run 5.7 minutes at tt, of which about 4.5
-minutes are the transistor run of dsm_top (wall time of each single-thread
-run, read from its run folder).
+The figures come from the model bench in the clean-clone CI run of commit
+3e8f1e8, on the extracted signal path. The capacitances are the MIM devices
+that the netlist holds, by the kit's formula at the corner's cap setting;
+wiring capacitance is not counted in them but acts in the transistor benches,
+which is why ota2's feedback factor is lower than on the schematic (0.229 at
+tt). The quant bench resolves the offset in 1 mV steps, so the five samples
+read the same at both corners. At -6 dBFS the model's x1 peaks at 0.44 V and
+x2 at 0.65 V, well inside both ranges. The model bench took 5.7 minutes at tt
+and at ss_hot, and the agreement run 5.4 minutes at tt (wall time of each
+single-thread run in that CI run, read from its run folder).
 
 7. Plots
 --------
 
 The plots below name their runs. Those of the model come from ``make model-
-records`` with the parameter files that the model bench wrote at tt and ss_hot
-in the clean-clone CI run of commit e16d4a5; doc/model_records.rst gives their
-figures.
+records`` with parameter files equal to those that the model bench wrote at
+tt and ss_hot in the clean-clone CI run of commit 3e8f1e8;
+doc/model_records.rst gives their figures.
 
-The sweep's -6 dBFS point (0.501 V peak) reads 88.1 dB at tt and 88.0 dB at
-ss_hot, against the model bench's 87.85 and 87.99 dB at 0.500 V, a difference
-of the noise draw. The peak SNDR is 88.8 dB at -5 dBFS (tt), -1 dBFS gives
-82.9 dB, and at 0 dBFS the loop overloads (52.5 dB) with x2 at the model's
-0.9 V limit. At -1 dBFS x2 reaches 0.84 to 0.86 V differential, close to
-ota2's planned range of 0.45 V a side, which no transistor run checks at that
-level.
+The sweep's -6 dBFS point (0.501 V peak) reads 88.0 dB at tt and 88.2 dB at
+ss_hot, against the model bench's 88.27 and 87.94 dB at 0.500 V, a difference
+of the noise draw. The peak SNDR is 89.1 dB at -5 dBFS (tt), -1 dBFS gives
+82.7 dB (82.6 dB at ss_hot), and at 0 dBFS the loop overloads (53.1 dB) with
+x2 at ota2's measured range. At -1 dBFS x2 peaks at 0.87 V at tt and 0.86 V
+at ss_hot, against ranges of 1.31 and 0.99 V. On transistors, 0.9 V DC at
+ss_hot takes x2 to 0.90 V (doc/crossings.rst).
 
 .. image:: model_spectrum.png
 
@@ -214,19 +223,48 @@ Idle tones over small DC inputs, tt (model).
 
 .. image:: opamps.png
 
-DC gain and phase margin of both op-amps over the corners (int1_ac on the
-extracted dsm_int1, int2_ac on the schematic, clean-clone CI run of commit
-e16d4a5).
+DC gain and phase margin of both op-amps over the corners (int1_ac and
+int2_ac on the extracted integrators, clean-clone CI run of commit 3e8f1e8).
 
 .. image:: trim.png
 
 Input offset of the 40 mismatch samples before and after trim (trim, tt,
-extracted, clean-clone CI run of commit e16d4a5).
+extracted dsm_int1, clean-clone CI run of commit 3e8f1e8).
 
 8. Layout
 ---------
 
-dsm_int1 is drawn in Magic Tcl (layout/dsm_int1.tcl). It has zero DRC errors
-and matches its schematic in LVS (signoff/dsm_int1.toml).
+The signal path is drawn in Magic Tcl, one script a block in layout/, with
+the kit's device generators and the shared primitives of layout/draw.tcl.
+Each drawn block has zero DRC errors (KLayout and Magic) and matches its
+schematic in LVS in its own configuration (signoff/dsm_int1.toml,
+dsm_int2.toml, dsm_summer.toml, dsm_quant.toml). The table gives each block's
+area, from the clean-clone CI run of commit 3e8f1e8.
+
+==========  ===========  ==============================================
+Block       Area (um2)   Matching
+==========  ===========  ==============================================
+dsm_int1    74900        common-centroid Cs1/Ci1 array, ABBA input pair
+dsm_int2    28692        common-centroid Cs2/Ci2 array, ABBA input pair
+dsm_summer  4510         common-centroid 1:2:1 row pair, equal tracks
+dsm_quant   1257         interdigitated input pair, mirrored halves
+==========  ===========  ==============================================
+
+dsm_clkgen, dsm_bias and dsm_trim are not drawn yet and are simulated as
+schematics with estimated wire loads.
 
 .. image:: dsm_int1_layout.png
+
+dsm_int1 (layout/dsm_int1.tcl).
+
+.. image:: dsm_int2_layout.png
+
+dsm_int2 (layout/dsm_int2.tcl).
+
+.. image:: dsm_summer_layout.png
+
+dsm_summer (layout/dsm_summer.tcl).
+
+.. image:: dsm_quant_layout.png
+
+dsm_quant (layout/dsm_quant.tcl).

@@ -8,14 +8,16 @@ Model records
 These records were made with the real-number model (model/dsm_model.sv with
 rtl/dsm_ctrl.sv and benches/model_tb.sv in Icarus) by python/model_records.py,
 outside CI. The model takes its parameters from the files that the model bench
-wrote, in runs of ``signoff sim signoff/dsm.toml model --corner CORNER`` on
-commit 645f40c, with every signal-path block drawn and extracted, copied to
-build/model_records/tt.params (tt) and build/model_records/ss_hot.params
-(ss_hot). Every run settles for 512 cycles after reset and then records 65536
-cycles of the bitstream, which are measured with a Hann window. The band is bins
-3 to 128 (94 Hz to 4 kHz), and the test tone is bin 33 (1031.25 Hz), with the
-signal taken as its bin and two bins either side. Full scale is a 1.0 V
-differential peak.
+wrote, in the clean-clone CI run of signoff/dsm.toml on commit 3e8f1e8, with
+dsm_int1, dsm_int2, dsm_summer and dsm_quant drawn and extracted
+(build/signoff/dsm/spec/model/CORNER/model.params of that run; the records were
+run from equal files written by ``signoff sim signoff/dsm.toml model --corner
+CORNER`` on commit 645f40c), copied to build/model_records/tt.params (tt) and
+build/model_records/ss_hot.params (ss_hot). Every run settles for 512 cycles
+after reset and then records 65536 cycles of the bitstream, which are measured
+with a Hann window. The band is bins 3 to 128 (94 Hz to 4 kHz), and the test
+tone is bin 33 (1031.25 Hz), with the signal taken as its bin and two bins
+either side. Full scale is a 1.0 V differential peak.
 
 1. Parameters
 -------------

@@ -17,11 +17,12 @@ successive-approximation search against a DC offset bench.
            v                                                 v
  refp ──>┌──────────┐ x1 ┌──────────┐ x2               ┌──────────┐ sump/sumn ┌──────────┐ bit ┌──────────┐
  refn ──>│ dsm_int1 │─┬─>│ dsm_int2 │─────────────────>│dsm_summer│──────────>│ dsm_quant│─┬──>│ dsm_ctrl │──> dout, valid
-         │  k = 0.3 │ │  │  k = 0.7 │                  │  1:2:1   │           │ StrongARM│ │   └──────────┘
+         │  k = 0.3 │ │  │  k = 0.7 │                  │  1:2:1   │           │ StrongARM│ │   │ RTL      │
+         │  drawn   │ │  │  drawn   │                  │  drawn   │           │  drawn   │ │   └──────────┘
          └────^─────┘ └──────────────── x1 ───────────>└──────────┘           └──────────┘ │        │ rst
               │ bit, bitb (reference DAC)                                                  │        v integrators
               └────────────────────────────────────────────────────────────────────────────┘
- dsm_clkgen: clk -> p1 p1d p2 p2d, complements, qclk   dsm_bias: ibias -> nb pb ntrim vcm v1cm   dsm_trim: trim[4:0]
+ schematic: dsm_clkgen (clk -> p1 p1d p2 p2d, complements, qclk), dsm_bias (ibias -> nb pb ntrim vcm v1cm), dsm_trim (trim[4:0])
 ```
 
 The loop is, in volts differential for cycle n:
@@ -45,25 +46,43 @@ the bottom plates step. The quantizer is clocked by qclk, the clock input
 buffer's inverted copy of clk, so it decides at the clk fall, while p1d still
 holds the summer.
 
-The first integrator dsm_int1 is drawn in Magic Tcl (layout/dsm_int1.tcl)
-with the kit's device generators: a common-centroid Cs1/Ci1 array of 26
-units in a ring of dummies, an ABBA input pair in two rows inside a guard ring
-tied to its tail, interdigitated loads and the second stage mirrored about the
-cell's axis. Every bench that holds dsm_int1 simulates its extracted layout
-(capacitance only).
+The signal path is drawn in Magic Tcl with the kit's device generators, one
+script a block in layout/, each sourcing the drawing primitives of
+layout/draw.tcl. The blocks marked drawn above each have a configuration of
+kind analog that signs off DRC, LVS and one row on the extracted block, and
+every modulator bench simulates their extracted layouts (capacitance only).
+dsm_clkgen, dsm_bias and dsm_trim are still simulated as schematics with
+estimated wire loads. The drawn blocks are these.
+
+| block | arrangement | area (um2) |
+|---|---|---|
+| dsm_int1 | Cs1/Ci1 in one common-centroid array of 26 units in a ring of dummies, ABBA input pair in two rows, interdigitated loads, second stage mirrored | 74900 |
+| dsm_int2 | Cs2/Ci2 (34 units of 4.9 um) in one common-centroid array in a ring of dummies, ABBA input pair with end dummies, second stage and CMFB mirrored, switch columns beside the array | 28692 |
+| dsm_summer | the 1:2:1 units of both halves in a common-centroid row pair in a ring of dummies, equal top-plate tracks, switch banks turned about the centre | 4510 |
+| dsm_quant | input pair interdigitated with end dummies, regeneration and precharge devices mirrored about the axis, equal op/on tracks, latch and buffers beside | 1257 |
+
+The areas are the area_um2 figures of the clean-clone CI run of commit
+3e8f1e8.
 
 ![dsm_int1 layout](doc/dsm_int1_layout.png)
 
+![dsm_int2 layout](doc/dsm_int2_layout.png)
+
+![dsm_summer layout](doc/dsm_summer_layout.png) ![dsm_quant layout](doc/dsm_quant_layout.png)
+
 ## 2 Results
 
-The tables below give the figures of the CI runs of `signoff run` on a clean
-clone of commits e16d4a5 and 3a21a92, which gave the same figures
-(configurations dsm, kind models, and dsm_int1, kind analog). A limit is
-the specification's; rows marked "project" are the project's own block
-budgets. The netlist column says what was simulated: "extracted" is the drawn
-dsm_int1 with every other block on its schematic, "schematic" is schematic
-netlists only. Every row and corner not met, and every part not built yet,
-stands in signoff/pending with its reason.
+The tables below give the figures of the CI run of `signoff run` on a clean
+clone of commit 3e8f1e8 (configuration dsm, kind models, and dsm_int1,
+dsm_int2, dsm_summer and dsm_quant, kind analog), in which every
+configuration ended in SIGNOFF PASS. A limit is the specification's; rows
+marked "project" are the project's own block budgets. The netlist column says
+what was simulated: "extracted" is the four drawn blocks extracted with
+dsm_clkgen, dsm_bias and dsm_trim on their schematics, "extracted block" is
+the named block's own extraction in a bench of that block alone. signoff
+prints the modulator's rows as "met on the schematic" because three blocks
+are still schematics. Every row and corner not met, and every part not built
+yet, stands in signoff/pending with its reason.
 
 ### 2.1 Modulator and op-amps
 
@@ -71,32 +90,40 @@ The rows of the modulator and both op-amps at the four corners are these.
 
 | row | bench | netlist | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | 0.170 | 0.218 | 0.194 | 0.170 |
-| power (mW) | mod_dc | extracted | at most 1.5, tt | 0.500 | | | |
-| startup: cycles to settle | mod_startup | extracted | at most 32 | 16 | 19 | 20 | 18 |
-| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | 0.120 | 0.239 | 0.205 | 0.034 |
+| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | 0.170 | 0.194 | 0.194 | 0.170 |
+| power (mW) | mod_dc | extracted | at most 1.5, tt | 0.506 | | | |
+| startup: cycles to settle | mod_startup | extracted | at most 32 | 16 | 19 | 20 | 17 |
+| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | 0.118 | 0.239 | 0.203 | 0.039 |
 | ota1_gain (dB) | int1_ac | extracted | at least 60 | 69.7 | 70.2 | 71.1 | 66.8 |
 | ota1_pm (deg) | int1_ac | extracted | at least 55 | 88.7 | 94.1 | 96.7 | 84.1 |
 | ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | 86.2 | 87.3 | 84.8 | 85.5 |
 | ota1_tail (V), project | int1_ac | extracted | at least 0.3 | 0.888 | 0.628 | 0.487 | 1.197 |
 | ota1_pair (V), project | int1_ac | extracted | at least 0.2 | 0.369 | 0.452 | 0.549 | 0.253 |
-| ota2_gain (dB) | int2_ac | schematic | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
-| ota2_pm (deg) | int2_ac | schematic | at least 55 | 86.6 | 91.8 | 88.0 | 82.0 |
-| ota2_cm_pm (deg) | int2_ac | schematic | at least 45 | 107.2 | 108.1 | 106.4 | 106.7 |
+| ota2_gain (dB) | int2_ac | extracted | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
+| ota2_pm (deg) | int2_ac | extracted | at least 55 | 82.6 | 87.0 | 82.4 | 78.2 |
+| ota2_cm_pm (deg) | int2_ac | extracted | at least 45 | 106.6 | 107.3 | 105.1 | 106.2 |
+| quant_decision (ns), project | quant | extracted block | at most 3 | 2.18 | 2.80 | 2.96 | 1.74 |
+| summer_weight, project | summer_tran | extracted block | 0.85 to 1 | 0.891 | 0.897 | 0.897 | 0.884 |
 
-ota1_pm_extracted, the one row of signoff/dsm_int1.toml, reads the same
-int1_ac figure on the extracted layout and is met at every corner with zero
-DRC errors and an LVS match (SIGNOFF PASS). The op-amp's input noise over
-94 Hz to 4 kHz, an estimate from .noise in the integrating phase (ngspice has
-no periodic noise analysis), is 3.80, 3.90, 3.74 and 3.62 uV rms at tt,
-ss_hot, ss_cold and ff_cold (int1_ac, extracted).
+The locked labels of the ota2 rows still say schematic, from the time before
+dsm_int2 was drawn; the run simulated its extracted layout. The four drawn
+blocks' own rows are met at every corner with zero DRC errors and an LVS
+match: ota1_pm_extracted (the int1_ac margin above), ota2_pm_extracted (the
+int2_ac margin above), quant_offset_extracted (0 mV at every corner, within
++-5 mV) and summer_weight_extracted (the summer_tran gain above). The
+op-amp's input noise over 94 Hz to 4 kHz, an estimate from .noise in the
+integrating phase (ngspice has no periodic noise analysis), is 3.80, 3.90,
+3.74 and 3.62 uV rms at tt, ss_hot, ss_cold and ff_cold (int1_ac,
+extracted).
 
-The project's other block rows (CM loop signs and first-stage margins, input
-TG on-resistance, clock timing, quantizer offset and decision time, bias
-levels, trim LSB, summer weights) are met at every corner, and the mismatch
-rows (20 fixed-seed samples at tt) give a quantizer offset sigma of 2.58 mV
-and first-stage CM errors from -8.1 to +14.1 mV. build/signoff/dsm/spec/table.md
-of a run lists them.
+The quantizer's decision time is the tightest figure, 2.96 ns at ss_cold
+against its 3 ns row. The summer's gain is about 6 % below the schematic's
+0.95, from the wiring of its top plates. The project's other block rows (CM
+loop signs and first-stage margins, input TG on-resistance, clock timing,
+quantizer offset and held decisions, bias levels, trim LSB) are met at every
+corner, and the mismatch rows (20 fixed-seed samples at tt) give a quantizer
+offset sigma of 3.72 mV on the extracted quantizer and first-stage CM errors
+from -8.1 to +9.6 mV. build/signoff/dsm/spec/table.md of a run lists them.
 
 ### 2.2 Offset and trim
 
@@ -108,57 +135,65 @@ table below gives its rows.
 |---|---|---|
 | offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.596 |
 | offset_untrimmed: sigma of 40 samples (mV) | reported | 1.905 |
-| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.182 |
+| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.183 |
 | offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | 0.225 |
 
 ### 2.3 Runs outside CI
 
 Each block's shortest bench was run at five crossing corners (make crossings),
-and the input switches' sine record and 0.9 V DC runs of the whole modulator
-were made once (make records). No row was missed at a crossing.
-doc/crossings.rst gives the figures. The model's long records (SNDR against
-level at tt and ss_hot, idle tones over small DC inputs, the -1 dBFS spectrum)
-are in doc/model_records.rst, made by python/model_records.py (make
-model-records) with the parameter files of the model bench in the CI run of commit
-e16d4a5. doc/datasheet.rst is the datasheet, with plots drawn by
+int2_ac, summer_tran and quant again on the drawn blocks, and the input
+switches' sine record and 0.9 V DC runs of the whole modulator were made once
+(make records), the last at ss_hot (1.62 V, 85 C) with every signal-path
+block drawn. No row was missed at a crossing. doc/crossings.rst gives the
+figures, with the x1 and x2 peaks of the ss_hot run (0.54 and 0.90 V) against
+the op-amps' measured output ranges at that corner (0.95 and 0.99 V). The
+model's long records (SNDR against level at tt and ss_hot, idle tones over
+small DC inputs, the -1 dBFS spectrum) are in doc/model_records.rst, made by
+python/model_records.py (make model-records) from parameter files equal to
+those of the model bench in the CI run of commit 3e8f1e8. The model clips
+each op-amp's output at its measured range, so at -1 dBFS x2 peaks at 0.87 V
+against a range of 1.31 V at tt (82.7 dB), and only 0 dBFS overloads the
+loop. doc/datasheet.rst is the datasheet, with plots drawn by
 python/plot_datasheet.py from that run's folder.
 
 ### 2.4 Simulation time
 
-The table below gives the CPU time of the longest runs, one ngspice thread
-each, measured on this machine during development (signoff sim, other runs
-sharing the cores). The extracted figures are from the layout before the CMFB
-control track was moved between the outputs, which changed only coupling
-capacitance.
+CI holds two budgets: at most 30 minutes of wall time on 8 cores and at most
+150 CPU-minutes in all. The clean-clone CI run of commit 3e8f1e8 (`bash
+.ci/run` with an empty HOME, nothing else running) took 1096 s (18.3 minutes)
+of wall time and 105.2 CPU-minutes (6225 s user and 86 s system, from
+/usr/bin/time). The four drawn blocks' configurations run beside the
+modulator's, whose rows took 12.7 minutes and its three faults 5.0 minutes.
 
-| run | schematic | extracted dsm_int1 |
+The levers were `.options klu` in every transient deck without .noise, a
+20 ns step cap in mod_dc and agreement (15 % less CPU than the 10 ns cap,
+with the same mean, reference charge and x1 steps), and a breakpoint every 1 ns
+after each clk fall, without which the extracted quantizer's latch fell back
+in some steps (doc/failures.rst). mod_startup runs at trtol 7 for its 10 mV
+window. The table below gives the longest runs, one ngspice thread each.
+
+| run | CPU (signoff sim, other runs sharing the cores) | wall in the CI run |
 |---|---|---|
-| mod_dc, 288 cycles, tt | 3.4 min | 5.9 min |
-| mod_dc, 288 cycles, ff_cold | | 21 min |
-| mod_startup, 96 cycles, tt / ff_cold | | 2.0 / 5.0 min |
-| trim, one sample | 36 s | 53 s |
-| model bench, tt or ss_hot | | 4.2 min |
-| agreement, 264 cycles at tt with its model run | | 5.7 min |
-| logic_flow | | 1.2 min |
+| mod_dc, 288 cycles, tt | 3.5 to 3.6 min (210 and 218 s) | 3.8 min |
+| mod_dc, 288 cycles, ff_cold | | 11.8 min |
+| mod_startup, 96 cycles, tt / ff_cold | 1.8 / 3.4 min | 2.4 / 3.9 min |
+| agreement, 264 cycles at tt with its model run | | 5.4 min |
+| model bench, tt or ss_hot | | 5.7 min |
+| trim, one sample | | 40 s |
 
-The model bench, agreement and logic_flow times are the wall times of their
-single-thread runs in the clean-clone CI run of commit e16d4a5, read from the
-run folders. The
-target of 4 minutes for mod_dc at tt is met on schematic netlists and missed
-on the extracted layout; it stands in signoff/pending. The clean-clone CI run
-of commit 3a21a92 took 24 minutes 20 seconds (1460 s) on 8 cores with nothing
-else running, of which 18 minutes were the rows (mod_dc at ff_cold, 21 minutes
-alone in the earlier run of commit e16d4a5, is the longest job) and 5.5 minutes
-the faults, which run after them. The run of commit e16d4a5 took 1661 s, with
-the model records sharing the cores for part of it, and gave the same figures.
+mod_dc at tt thus takes under the 4 minutes of CPU that the plan sets for a
+288-cycle run. Before these levers it took 5.9 minutes with dsm_int1 alone
+drawn, and mod_dc at ff_cold 21 minutes.
 
 ### 2.5 Model and logic
 
 The real-number model (model/dsm_model.sv, run in Icarus) takes its
 parameters from the block benches at the same corner, run inside the model
 bench: op-amp gain, feedback factor, loop bandwidth and .noise densities,
-each integrator's step (slew and settling), the loop's capacitances for kT/C,
-the quantizer's offset with three sigma of a five-seed mismatch run, and the
+each integrator's step (slew and settling), each op-amp's output range (the
+differential output at which its gain in the integrator falls to half, from
+int1_range and int2_range), the loop's capacitances for kT/C, the
+quantizer's offset with three sigma of a five-seed mismatch run, and the
 summer's gain. The noise of the clocked circuit is an estimate from .noise,
 since ngspice has no periodic noise analysis. doc/datasheet.rst gives the
 model's equations and parameters. The rows of the model and the logic are
@@ -166,9 +201,9 @@ these.
 
 | row | bench | netlist | limit | figure |
 |---|---|---|---|---|
-| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | 87.99 |
-| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | 87.85 |
-| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | 2.95 |
+| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | 87.94 |
+| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | 88.27 |
+| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | 4.57 |
 | logic_bench: failures | logic_bench | RTL and model | 0 | 0 |
 | logic_reset: unknown outputs after reset | logic_reset | RTL | 0 | 0 |
 | logic_route: routing violations | logic_flow | sky130hd | 0 | 0 |
@@ -178,9 +213,12 @@ these.
 Three faults are planted by the faults check: tests/faults/tgl_pmos_gate.patch
 (input TG's PMOS gate on the wrong phase, caught by input_tg_ron),
 tests/faults/summer_x1_unit.patch (one summer x1 unit a side instead of two,
-caught by model_agreement) and tests/faults/valid_early.patch (valid one
-cycle early, caught by logic_bench). signoff/dsm_int1.toml plants the layout
-fault tests/faults/layout_ci1_swap.patch, caught by LVS.
+in the schematic and in the drawn summer, caught by model_agreement at
+10.9 %, just above its 10 % limit) and tests/faults/valid_early.patch (valid
+one cycle early, caught by logic_bench). Two layout faults are caught by LVS:
+tests/faults/layout_ci1_swap.patch in signoff/dsm_int1.toml and
+tests/faults/quant_regen_gate.patch (one regeneration transistor's gate on
+the wrong output) in signoff/dsm_quant.toml.
 
 ## 3 Use
 
@@ -192,9 +230,9 @@ the sign-off command of this machine. Only a run whose last line is SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 pending list.
 
-    make run        # mod_dc at tt on the extracted dsm_int1, about 6 minutes, draws build/run/mod_dc_tt.png
+    make run        # mod_dc at tt on the drawn blocks, about 4 minutes, draws build/run/mod_dc_tt.png
     make test       # tests of the measurement and trim code (pytest)
-    make layout     # dsm_int1 from layout/dsm_int1.tcl into build/layout/, with its picture
+    make layout     # every drawn block from layout/*.tcl into build/layout/, with its picture
     make logic      # reset test, testbench around the model and OpenROAD flow of dsm_ctrl, about 1 minute
     make crossings  # block benches at the crossing corners, outside CI
     make records    # the input switches' sine and the 0.9 V DC runs, outside CI
@@ -204,13 +242,14 @@ pending list.
 xschemrc, and `make rtl` compiles the logic for d_cosim. `make run` prints the
 rows whatever they show and fails only where the simulation gave no figures.
 CI runs `.ci/run`, which builds everything, runs `make test`, runs `signoff
-run` on each configuration at the top of signoff/ and prints signoff/pending.
+run` on each configuration at the top of signoff/ (the drawn blocks' beside
+the modulator's), prints signoff/pending, its wall time and its CPU time.
 signoff/records/records.toml adds the crossing corners and the records to the
 modulator's configuration and is not run by CI.
 
 The picture below (doc/mod_dc_tt.png) was drawn by `make run` on a fresh clone
-(mod_dc, tt, extracted dsm_int1, the layout before the CMFB control track
-moved). The bitstream mean error is 0.170%, as in the CI run.
+of commit 3e8f1e8 with an empty HOME (mod_dc, tt, the four drawn blocks
+extracted). The bitstream mean error is 0.170 %, as in the CI run.
 
 ![x1, x2 and dout of mod_dc at tt](doc/mod_dc_tt.png)
 
@@ -220,8 +259,8 @@ moved). The bitstream mean error is 0.170%, as in the CI run.
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | compositions dsm_int1, dsm_int2, dsm_top |
-| layout/ | Magic Tcl script of dsm_int1 and its picture script |
-| benches/ | ngspice decks and the logic's testbenches |
+| layout/ | Magic Tcl scripts of the drawn blocks, their drawing primitives (draw.tcl) and the picture script |
+| benches/ | ngspice decks (the range decks int1_range and int2_range feed the model) and the logic's testbenches |
 | rtl/ | dsm_ctrl.sv |
 | model/ | real-number model of the loop |
 | flow/ | OpenROAD flow settings, constraints and timing script of dsm_ctrl |
