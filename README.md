@@ -164,6 +164,9 @@ CI holds two budgets: at most 30 minutes of wall time on 8 cores and at most
 of wall time and 105.2 CPU-minutes (6225 s user and 86 s system, from
 /usr/bin/time). The four drawn blocks' configurations run beside the
 modulator's, whose rows took 12.7 minutes and its three faults 5.0 minutes.
+The clean-clone CI run of commit 3e537c1, which changed only documents, plots
+and a message of make run, gave the same figures in 1217 s (20.3 minutes) and
+117.2 CPU-minutes.
 
 The levers were `.options klu` in every transient deck without .noise, a
 20 ns step cap in mod_dc and agreement (15 % less CPU than the 10 ns cap,
