@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl logic layout venv test run crossings records model-records clean
+.PHONY: all netlist rtl logic layout venv test run crossings int1-corners records model-records clean
 .SECONDARY:
 
 all: netlist rtl
@@ -95,6 +95,17 @@ crossings: netlist rtl layout venv
 	  signoff sim $(RECORDS) $$bench --corner $$corner > build/records/$$bench.$$corner.txt 2>&1; \
 	  grep -E "^row |^$$bench " build/records/$$bench.$$corner.txt || cat build/records/$$bench.$$corner.txt; \
 	done; done
+
+# int1_ac at every crossing of the supply and temperature ends with each process
+INT1_CORNERS := ss_cold ss_hot ss_cold_hiv ss_hot_hiv tt_cold_lowv tt_hot_lowv \
+                tt_cold_hiv tt_hot_hiv ff_cold_lowv ff_hot_lowv ff_cold ff_hot_hiv
+
+int1-corners: netlist layout venv
+	@mkdir -p build/records
+	@for corner in $(INT1_CORNERS); do \
+	  signoff sim $(RECORDS) int1_ac --corner $$corner --samples 0 > build/records/int1_ac.$$corner.txt 2>&1; \
+	  grep -E "^int1_ac " build/records/int1_ac.$$corner.txt || cat build/records/int1_ac.$$corner.txt; \
+	done
 
 records: netlist rtl layout venv
 	@mkdir -p build/records

@@ -96,7 +96,7 @@ lservo   srv     xdut.xota.cmc  1G
 * so the solver starts from the working point.
 .nodeset v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.d2p)=0.9 v(xdut.xota.d2n)=0.9
 .nodeset v(trimp)=0.55 v(trimn)=0.55 v(xdut.xota.ng)=0.85 v(xdut.xota.cmd)=0.85
-.nodeset v(xdut.xota.tail)={vrefn + 1.5 - vdd/2} v(xdut.xota.cmc)={vdd-1.2} v(pb)={vdd-1.2}
+.nodeset v(xdut.xota.tail)={vrefn + 1.67 - vdd/2} v(xdut.xota.cmc)={vdd-1.2} v(pb)={vdd-1.2}
 
 * ---------------------------------------------------------- output sweep
 * The differential output steps out from zero in each direction. The op-amp's

@@ -46,8 +46,9 @@ proc wire {layer w args} {
 }
 
 # Vias at a point: cut as Magic draws it, and the metals around it.
-array set cut {via1 {0.26 0.26} via2 {0.28 0.28} via3 {0.32 0.32} via4 {1.18 1.18}}
+array set cut {viali {0.17 0.17} via1 {0.26 0.26} via2 {0.28 0.28} via3 {0.32 0.32} via4 {1.18 1.18}}
 array set pads {
+    viali {li 0.17 0.17 m1 0.23 0.29}
     via1 {m1 0.26 0.34 m2 0.34 0.26}
     via2 {m2 0.38 0.28 m3 0.5 0.5}
     via3 {m3 0.5 0.5 m4 0.5 0.5}

@@ -205,8 +205,7 @@ foreach {side entries} $columns {
 # input pair
 # Two rows of A (MP1, gate vgp, drain trimn) and B (MP2, gate vgn, drain
 # trimp) fingers in ABBA order, the second row mirrored, so that both
-# centroids lie at the pair centre. The end fingers are dummies. The rows sit
-# in one well on tail, tied by their guard rings.
+# centroids lie at the pair centre. The end fingers are dummies.
 lassign $size(MP1) W L nf
 set w [expr {$W / $nf}]
 set pair_rows {
@@ -223,9 +222,6 @@ foreach {name y order nets} $pair_rows {
     gate_strap $name [lmap k [lsearch -all $order B] {expr {$k + 1}}] -1 $pair_x(vgn)
     dummy $name left 1
     dummy $name right 1
-    lassign [ring $name] hx
-    via via1 -$hx $y
-    via via1 $hx $y
 }
 
 # tail source
@@ -240,6 +236,16 @@ gates MP3 0 [expr {$nf - 1}] 1
 lassign [ring MP3] hx
 via via1 -$hx -94
 via via1 $hx -94
+
+# pair wells to vdd
+# The bodies sit on vdd, so the pair rings' metal-1 sides run on down to a
+# contact on the tail source's ring, whose top side is local interconnect alone.
+lassign [ring pa] hx
+set bottom [expr {[par MP3 y] + [lindex [ring MP3] 1]}]
+foreach x [list -$hx $hx] {
+    wire m1 0.23 $x [par pa y] $x $bottom
+    via viali $x $bottom
+}
 
 # CM sense pairs and their sources
 # MP5/MP6 on the left and MP9/MP8 on the right, each pair with dummies at

@@ -48,9 +48,6 @@ high output resistance} 140 60 0 0 0.2 0.2 {}
 N 0 130 0 190 {lab=tail}
 N -180 190 0 190 {lab=tail}
 N 0 190 180 190 {lab=tail}
-N 0 190 0 260 {lab=tail}
-N -180 260 0 260 {lab=tail}
-N 0 260 180 260 {lab=tail}
 N -180 190 -180 230 {lab=tail}
 N 180 190 180 230 {lab=tail}
 C {devices/lab_wire.sym} -100 190 0 0 {name=l2 lab=tail}
@@ -60,8 +57,15 @@ N 220 260 300 260 {lab=vgn}
 C {devices/lab_pin.sym} 300 260 0 1 {name=l4 lab=vgn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 260 0 0 {name=MP1 W=100 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 260 0 1 {name=MP2 W=100 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {LVT leaves 0.45 V on the tail
+N -180 260 -120 260 {lab=vdd}
+C {devices/lab_pin.sym} -120 260 0 1 {name=l72 lab=vdd}
+N 180 260 120 260 {lab=vdd}
+C {devices/lab_pin.sym} 120 260 0 0 {name=l73 lab=vdd}
+T {LVT leaves 0.40 V on the tail
 at ss_cold, inputs near 0.49 V} -560 220 0 0 0.2 0.2 {}
+T {bodies on vdd, so the body effect
+lifts the tail where vdd is high
+and the inputs lowest} -120 300 0 0 0.2 0.2 {}
 T {100 um2 a side for 1/f,
 weak inversion for gm} 350 220 0 0 0.2 0.2 {}
 
