@@ -77,10 +77,11 @@ xcldn    x1n     0        sky130_fd_pr__cap_mim_m3_1  W=15 L=15
 * op-amp's own gain at its pins.
 lfbp     x1p     fbp      1G
 vfbp     fbp     dfp      {vdd/2 - vrefn}
-vdfp     dfp     xdut.vgp dc 0 ac 0.5
+vdfp     dfp     xdut.vgp dc {half} ac 0.5
 lfbn     x1n     fbn      1G
 vfbn     fbn     dfn      {vdd/2 - vrefn}
-vdfn     dfn     xdut.vgn dc 0 ac -0.5
+vdfn     dfn     xdut.vgn dc {-half} ac -0.5
+.param half=0
 
 * The CMFB control node is servoed to put the output common mode at vcm. Its sense
 * path is filtered to 1e9 s, so the servo is open at 10 Hz and above. The servo stays
@@ -93,15 +94,17 @@ bservo   srv     0        v = v(pb) + 0.3 * tanh(3e4 * v(cmf))
 lservo   srv     xdut.xota.cmc  1G
 
 * The bench loop also holds a state with the outputs at vdd and the input pair off,
-* so the solver starts from the working point.
-.nodeset v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.d2p)=0.9 v(xdut.xota.d2n)=0.9
+* so the solver starts from the working point, with the outputs at the swept level.
+.nodeset v(x1p)={0.9 + half} v(x1n)={0.9 - half} v(xdut.xota.d2p)={0.9 + half} v(xdut.xota.d2n)={0.9 - half}
 .nodeset v(trimp)=0.55 v(trimn)=0.55 v(xdut.xota.ng)=0.85 v(xdut.xota.cmd)=0.85
 .nodeset v(xdut.xota.tail)={vrefn + 1.67 - vdd/2} v(xdut.xota.cmc)={vdd-1.2} v(pb)={vdd-1.2}
 
 * ---------------------------------------------------------- output sweep
 * The differential output steps out from zero in each direction. The op-amp's
 * own gain is the ratio of its output to its input at 1 mHz, whatever the bench
-* loop around it does.
+* loop around it does. Each step is a parameter and a reset, so that the nodesets
+* follow it. From zero-output nodesets the solver found no operating point at some
+* steps, and its transient start stopped short of DC with the output near -0.3 V.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -124,8 +127,8 @@ foreach direction 1 -1
   let k = 0
   while k < points
     let half = $direction * k * 0.025
-    alter vdfp dc = $&half
-    alter vdfn dc = -$&half
+    alterparam half = $&half
+    reset
     op
     let value = v(x1p) - v(x1n)
     set vout_text = "$&value"
