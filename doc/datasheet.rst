@@ -60,7 +60,8 @@ Condition                   Range
 supply vdd                  1.62 to 1.98 V
 temperature                 0 to 85 C
 process corners             tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
-                            ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C)
+                            ss_cold (1.62 V, 0 C), ff_cold (1.98 V, 0 C),
+                            and ff_hot (1.98 V, 85 C) for dsm_int1
 reference source impedance  50 ohm
 input source impedance      100 ohm a side
 dout load                   5 fF
@@ -85,29 +86,29 @@ was simulated: "model" is the real-number model with parameters from the block
 benches at that corner, "extracted" is the drawn dsm_int1, dsm_int2,
 dsm_summer and dsm_quant extracted with dsm_clkgen, dsm_bias and dsm_trim on
 their schematics. The runs are the clean-clone CI run of signoff/dsm.toml and
-the four drawn blocks' configurations on commit 3e8f1e8, each of which ended
+the four drawn blocks' configurations on commit 19d3afb, each of which ended
 in SIGNOFF PASS.
 
 =============================================  ===========  ==========  ========  ========  ========  ========
 Figure (limit)                                 Bench        Netlist     tt        ss_hot    ss_cold   ff_cold
 =============================================  ===========  ==========  ========  ========  ========  ========
-SNDR, -6 dBFS 1 kHz (>= 80 at ss_hot, dB)      model        model       88.27     87.94
-x1 RMS, model against dsm_top (<= 10 %)        agreement    extracted   4.57
-bitstream mean error, +0.5 V DC (<= 1 %)       mod_dc       extracted   0.170     0.194     0.194     0.170
-power (<= 1.5 mW at tt)                        mod_dc       extracted   0.506
-start-up (<= 32 cycles)                        mod_startup  extracted   16        19        20        17
-ota1 DC gain (>= 60 dB)                        int1_ac      extracted   69.7      70.2      71.1      66.8
-ota1 phase margin (>= 55 deg)                  int1_ac      extracted   88.7      94.1      96.7      84.1
-ota1 CM loop phase margin (>= 45 deg)          int1_ac      extracted   86.2      87.3      84.8      85.5
+SNDR, -6 dBFS 1 kHz (>= 80 at ss_hot, dB)      model        model       87.95     87.68
+x1 RMS, model against dsm_top (<= 10 %)        agreement    extracted   1.89
+bitstream mean error, +0.5 V DC (<= 1 %)       mod_dc       extracted   0.170     0.194     0.194     0.145
+power (<= 1.5 mW at tt)                        mod_dc       extracted   0.505
+start-up (<= 32 cycles)                        mod_startup  extracted   16        20        20        17
+ota1 DC gain (>= 60 dB)                        int1_ac      extracted   70.8      70.7      71.2      70.4
+ota1 phase margin (>= 55 deg)                  int1_ac      extracted   89.2      94.6      97.3      84.2
+ota1 CM loop phase margin (>= 45 deg)          int1_ac      extracted   86.7      87.8      85.2      85.9
 ota2 DC gain (>= 60 dB)                        int2_ac      extracted   77.8      75.9      78.5      78.4
 ota2 phase margin (>= 55 deg)                  int2_ac      extracted   82.6      87.0      82.4      78.2
 ota2 CM loop phase margin (>= 45 deg)          int2_ac      extracted   106.6     107.3     105.1     106.2
 quantizer decision, 1 mV (<= 3 ns)             quant        extracted   2.18      2.80      2.96      1.74
 summer gain (0.85 to 1)                        summer_tran  extracted   0.891     0.897     0.897     0.884
-offset after trim, worst of 40 (<= 1.5 mV)     trim         extracted   0.596
-offset before trim, sigma of 40 (mV)           trim         extracted   1.905
-trimmed offset drift, supply (mV)              trim         extracted   0.183
-trimmed offset drift, temperature (mV)         trim         extracted   0.225
+offset after trim, worst of 40 (<= 1.5 mV)     trim         extracted   0.572
+offset before trim, sigma of 40 (mV)           trim         extracted   1.931
+largest trimmed drift, supply (mV)             trim         extracted   0.235
+largest trimmed drift, temperature (mV)        trim         extracted   0.277
 logic testbench failures (0)                   logic_bench  RTL         0
 unknown outputs after reset (0)                logic_reset  RTL         0
 routing violations (0)                         logic_flow   sky130hd    0
@@ -118,8 +119,11 @@ hold slack, slow and fast (>= 0 ns)            logic_flow   sky130hd    0.239
 The trim and mismatch figures are at tt only, and the logic figures at no
 process corner (the flow times its own slow and fast sky130hd corners with a
 5 % derate). ota1's input noise from 94 Hz to 4 kHz, an estimate from .noise
-in the integrating phase, is 3.80, 3.90, 3.74 and 3.62 uV rms at the four
-corners (int1_ac, extracted).
+in the integrating phase, is 3.76, 3.91, 3.71 and 3.57 uV rms at the four
+corners (int1_ac, extracted). At ff_hot, where the virtual grounds sit lowest
+(0.31 V) and the input pair's threshold is lowest, ota1's DC gain is 69.1 dB
+and its phase margin 83.1 deg (int1_ac, extracted, signoff/dsm_int1.toml in
+the same CI run).
 
 6. Real-number model
 --------------------
@@ -155,15 +159,15 @@ The parameters printed by the model bench are given below.
 ==============================  ========  ========  ==============================
 Parameter                       tt        ss_hot    Source
 ==============================  ========  ========  ==============================
-ota1 DC gain (dB)               69.7      70.2      int1_ac
-ota1 feedback factor            0.651     0.655     int1_ac
-ota1 loop unity gain (MHz)      12.06     11.21     int1_ac
-ota1 white noise (nV/rtHz)      15.7      17.1      int1_ac, .noise at 100 kHz
-ota1 1/f noise at 1 kHz         61.9      63.3      int1_ac, .noise at 1 kHz
+ota1 DC gain (dB)               70.8      70.7      int1_ac
+ota1 feedback factor            0.658     0.659     int1_ac
+ota1 loop unity gain (MHz)      13.25     11.81     int1_ac
+ota1 white noise (nV/rtHz)      14.6      16.4      int1_ac, .noise at 100 kHz
+ota1 1/f noise at 1 kHz         61.5      63.6      int1_ac, .noise at 1 kHz
 (nV/rtHz)
-ota1 slew rate (V/us)           28.7      22.3      int1_step
-ota1 settling tau (ns)          12.5      15.9      int1_step
-ota1 output range (V diff.)     1.29      0.95      int1_range
+ota1 slew rate (V/us)           28.0      22.2      int1_step
+ota1 settling tau (ns)          11.3      15.1      int1_step
+ota1 output range (V diff.)     1.31      0.99      int1_range
 integrating window (ns)         236.6     232.5     int1_step
 ota2 DC gain (dB)               77.8      75.9      int2_ac
 ota2 feedback factor            0.184     0.159     int2_ac
@@ -183,31 +187,31 @@ summer gain                     0.891     0.897     summer_tran
 ==============================  ========  ========  ==============================
 
 The figures come from the model bench in the clean-clone CI run of commit
-3e8f1e8, on the extracted signal path. The capacitances are the MIM devices
+19d3afb, on the extracted signal path. The capacitances are the MIM devices
 that the netlist holds, by the kit's formula at the corner's cap setting;
 wiring capacitance is not counted in them but acts in the transistor benches,
 which is why ota2's feedback factor is lower than on the schematic (0.229 at
 tt). The quant bench resolves the offset in 1 mV steps, so the five samples
 read the same at both corners. At -6 dBFS the model's x1 peaks at 0.44 V and
-x2 at 0.65 V, well inside both ranges. The model bench took 5.7 minutes at tt
-and at ss_hot, and the agreement run 5.4 minutes at tt (wall time of each
-single-thread run in that CI run, read from its run folder).
+x2 at 0.65 V, well inside both ranges. The model bench took 5.3 minutes at tt
+and 5.5 minutes at ss_hot, and the agreement run 5.1 minutes at tt (wall time
+of each single-thread run in that CI run, read from its run folder).
 
 7. Plots
 --------
 
 The plots below name their runs. Those of the model come from ``make model-
-records`` with parameter files equal to those that the model bench wrote at
-tt and ss_hot in the clean-clone CI run of commit 3e8f1e8;
-doc/model_records.rst gives their figures.
+records`` with the parameter files that the model bench wrote at tt and
+ss_hot in the clean-clone CI run of commit 19d3afb; doc/model_records.rst
+gives their figures.
 
-The sweep's -6 dBFS point (0.501 V peak) reads 88.0 dB at tt and 88.2 dB at
-ss_hot, against the model bench's 88.27 and 87.94 dB at 0.500 V, a difference
-of the noise draw. The peak SNDR is 89.1 dB at -5 dBFS (tt), -1 dBFS gives
-82.7 dB (82.6 dB at ss_hot), and at 0 dBFS the loop overloads (53.1 dB) with
-x2 at ota2's measured range. At -1 dBFS x2 peaks at 0.87 V at tt and 0.86 V
+The sweep's -6 dBFS point (0.501 V peak) reads 88.2 dB at tt and 88.1 dB at
+ss_hot, against the model bench's 87.95 and 87.68 dB at 0.500 V, a difference
+of the noise draw. The peak SNDR is 88.9 dB at -5 dBFS (tt), -1 dBFS gives
+82.8 dB (82.9 dB at ss_hot), and at 0 dBFS the loop overloads (53.1 dB) with
+x2 at ota2's measured range. At -1 dBFS x2 peaks at 0.84 V at tt and 0.85 V
 at ss_hot, against ranges of 1.31 and 0.99 V. On transistors, 0.9 V DC at
-ss_hot takes x2 to 0.90 V (doc/crossings.rst).
+ss_hot takes x2 to 0.74 V (doc/crossings.rst).
 
 .. image:: model_spectrum.png
 
@@ -224,12 +228,12 @@ Idle tones over small DC inputs, tt (model).
 .. image:: opamps.png
 
 DC gain and phase margin of both op-amps over the corners (int1_ac and
-int2_ac on the extracted integrators, clean-clone CI run of commit 3e8f1e8).
+int2_ac on the extracted integrators, clean-clone CI run of commit 19d3afb).
 
 .. image:: trim.png
 
 Input offset of the 40 mismatch samples before and after trim (trim, tt,
-extracted dsm_int1, clean-clone CI run of commit 3e8f1e8).
+extracted dsm_int1, clean-clone CI run of commit 19d3afb).
 
 8. Layout
 ---------
@@ -239,7 +243,7 @@ the kit's device generators and the shared primitives of layout/draw.tcl.
 Each drawn block has zero DRC errors (KLayout and Magic) and matches its
 schematic in LVS in its own configuration (signoff/dsm_int1.toml,
 dsm_int2.toml, dsm_summer.toml, dsm_quant.toml). The table gives each block's
-area, from the clean-clone CI run of commit 3e8f1e8.
+area, from the clean-clone CI run of commit 19d3afb.
 
 ==========  ===========  ==============================================
 Block       Area (um2)   Matching

@@ -233,3 +233,9 @@ The findings of both readings are listed in this table.
      - none
      - None needed. Later power or SNDR work starts at ota1's input pair.
      - None needed.
+   * - 30
+     - At ff, 1.98 V, 85 C the virtual grounds sit at 0.31 V and the LVT
+       pair keeps 0.16 V; ota1's gain is 55.5 dB.
+     - high
+     - Pair bodies on vdd; 69.1 dB there.
+     - int1_ac at ff_hot in signoff/dsm_int1.toml; make int1-corners.

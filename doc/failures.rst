@@ -46,8 +46,26 @@ the top plates and ota1's reset level at refn; vg_min is +0.12 V at tt and
 1.7 ota1's DC gain fell from 80 dB to 70 dB at tt with the LVT pair
 (int1_ac). Cause: the pair's source-drain voltage shrank to 0.25 to 0.55 V
 and the LVT device has a lower output resistance at L = 1 um. The row
-(60 dB) holds at every corner with 6.8 dB of margin at ff_cold, so the pair
-was left at L = 1 um.
+(60 dB) held at the four sign-off corners with 6.8 dB of margin at ff_cold,
+so the pair was left at L = 1 um. It did not hold at ff, 1.98 V and 85 C
+(1.8).
+
+1.8 ota1's DC gain was 55.5 dB at ff, 1.98 V and 85 C, against the 60 dB
+row (int1_ac, extracted dsm_int1, corner ff_hot of signoff/dsm_int1.toml).
+The sign-off corners pair fast transistors with 0 C at 1.98 V, and the
+crossing runs put fast, hot transistors only at 1.62 V, so no bench had run
+there. Cause: the virtual-ground common mode is refn + 0.9 V - vdd/2, 0.31 V
+at 1.98 V, and the fast, hot LVT pair's low threshold put the tail 0.34 V
+above it, while the first-stage outputs sit at v1cm. The pair kept 0.16 V of
+source-drain voltage and left saturation. Fix: the pair's bodies on vdd
+instead of the tail. The body effect raises the pair's threshold most where
+vdd minus the tail is largest, which is at high supply with low virtual
+grounds. There the pair now keeps 0.37 V and the gain is 69.1 dB (int1_ac
+at ff_hot, clean-clone CI run of commit 19d3afb). Over the
+twelve crossings of both supply ends and both temperature ends with each
+process (make int1-corners) the gain is at least 69.1 dB and the margin at
+least 83.1 deg. The cost is tail headroom at ss_cold, 0.40 V against 0.49 V
+before, above the 0.3 V row.
 
 2. Second op-amp
 ----------------
@@ -179,8 +197,27 @@ trtol 20, against a 10 mV settling window, and the jumps came and went with
 the time steps (26 cycles without the breakpoints, 59 with them). Fix:
 mod_startup runs at trtol 7 (set xtrtol in its control block, since the
 configuration's xtrtol overrides a deck's trtol option) and settles in 16,
-19, 20 and 17 cycles at tt, ss_hot, ss_cold and ff_cold, at about 1.6 times
-the CPU.
+20, 20 and 17 cycles at tt, ss_hot, ss_cold and ff_cold (clean-clone CI run
+of commit 19d3afb), at about 1.6 times the CPU.
+
+4.12 With the pair's bodies on vdd (1.8), int1_ac on the extracted dsm_int1
+fell to a false operating point at ss_cold, with the outputs at 1.57 V and
+0.06 V across the tail. Cause: the tail .nodeset at the virtual ground plus
+0.6 V lay 0.13 V below the new working point. Gmin and source stepping
+failed, and ngspice's transient start found the wrong state. At the virtual
+ground plus 0.67 V, ss at 1.98 V and 0 C settled at another false point,
+with the first-stage outputs below vss. Fix: the nodeset at the virtual
+ground plus 0.77 V in int1_ac and int1_range, which converges at all twelve
+crossings. Plus 0.72 and 0.82 V also converged at the six corners tried.
+
+4.13 With the pair's bodies on vdd, the model and agreement benches failed
+at int1_range (clean-clone CI run of commit a9ce259). Cause: from nodesets
+at zero output, the operating point failed at several steps of the output
+sweep, and ngspice's transient start then stopped short of DC with the
+output near -0.3 V, or failed. Fix: each step is a parameter and a reset, so
+that the output nodesets sit at the swept level. The sweep converges at
+every step, and ota1's output range reads 1.31 V at tt and 0.99 V at ss_hot
+(model bench, clean-clone CI run of commit 19d3afb).
 
 5. Layout of dsm_int1
 ---------------------
@@ -194,11 +231,12 @@ DRC itself, which signoff runs anyway.
 operating point failed. Fix: it is tied to the dummy ring on metal 4.
 
 5.3 ota1's phase margin reads about 5 deg lower on the extracted layout than
-on the schematic (int1_ac, 88.6 against 93.7 deg at tt). Cause: the top-plate
+on the schematic (int1_ac, 89.2 against 94.5 deg at tt). Cause: the top-plate
 lines on metal 5 add 53 fF between vgp and vgn and 26 fF to the other half's
 top plates, which lowers beta by about 7 %. The Cs lines were moved to the
 middle of each row, which took vgp to vgn from 92 fF to 53 fF; the margin
-stays 29 deg above the 55 deg row at every corner.
+stays at least 28 deg above the 55 deg row at every corner that int1_ac
+runs (83.1 deg at ff_hot).
 
 5.4 mod_startup at ff_cold took 53 cycles to settle (mod_startup, CI run
 on the extracted dsm_int1), against 18 to 22 at the other corners. Cause:

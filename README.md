@@ -42,9 +42,11 @@ Icarus through ngspice's d_cosim in the whole-modulator benches.
 ota1 has a pfet_01v8_lvt input pair. The Cs1 top plates reset to refn in p1,
 and the integrator reset ties ota1's virtual grounds to refn, so their common
 mode sits at refn + 0.9 V - vdd/2 (0.31 to 0.49 V) and stays above vss when
-the bottom plates step. The quantizer is clocked by qclk, the clock input
-buffer's inverted copy of clk, so it decides at the clk fall, while p1d still
-holds the summer.
+the bottom plates step. The pair's bodies are on vdd. The body effect raises
+its threshold most where the supply is high and the virtual grounds lowest,
+which keeps the pair in saturation with fast transistors at 1.98 V and 85 C.
+The quantizer is clocked by qclk, the clock input buffer's inverted copy of
+clk, so it decides at the clk fall, while p1d still holds the summer.
 
 The signal path is drawn in Magic Tcl with the kit's device generators, one
 script a block in layout/, each sourcing the drawing primitives of
@@ -62,7 +64,7 @@ estimated wire loads. The drawn blocks are these.
 | dsm_quant | input pair interdigitated with end dummies, regeneration and precharge devices mirrored about the axis, equal op/on tracks, latch and buffers beside | 1257 |
 
 The areas are the area_um2 figures of the clean-clone CI run of commit
-3e8f1e8.
+19d3afb.
 
 ![dsm_int1 layout](doc/dsm_int1_layout.png)
 
@@ -73,7 +75,7 @@ The areas are the area_um2 figures of the clean-clone CI run of commit
 ## 2 Results
 
 The tables below give the figures of the CI run of `signoff run` on a clean
-clone of commit 3e8f1e8 (configuration dsm, kind models, and dsm_int1,
+clone of commit 19d3afb (configuration dsm, kind models, and dsm_int1,
 dsm_int2, dsm_summer and dsm_quant, kind analog), in which every
 configuration ended in SIGNOFF PASS. A limit is the specification's; rows
 marked "project" are the project's own block budgets. The netlist column says
@@ -90,15 +92,15 @@ The rows of the modulator and both op-amps at the four corners are these.
 
 | row | bench | netlist | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | 0.170 | 0.194 | 0.194 | 0.170 |
-| power (mW) | mod_dc | extracted | at most 1.5, tt | 0.506 | | | |
-| startup: cycles to settle | mod_startup | extracted | at most 32 | 16 | 19 | 20 | 17 |
-| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | 0.118 | 0.239 | 0.203 | 0.039 |
-| ota1_gain (dB) | int1_ac | extracted | at least 60 | 69.7 | 70.2 | 71.1 | 66.8 |
-| ota1_pm (deg) | int1_ac | extracted | at least 55 | 88.7 | 94.1 | 96.7 | 84.1 |
-| ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | 86.2 | 87.3 | 84.8 | 85.5 |
-| ota1_tail (V), project | int1_ac | extracted | at least 0.3 | 0.888 | 0.628 | 0.487 | 1.197 |
-| ota1_pair (V), project | int1_ac | extracted | at least 0.2 | 0.369 | 0.452 | 0.549 | 0.253 |
+| function_typ, dc_mean: mean error (%) | mod_dc | extracted | at most 1 | 0.170 | 0.194 | 0.194 | 0.145 |
+| power (mW) | mod_dc | extracted | at most 1.5, tt | 0.505 | | | |
+| startup: cycles to settle | mod_startup | extracted | at most 32 | 16 | 20 | 20 | 17 |
+| vg_min: lowest virtual ground (V), project | mod_dc | extracted | at least -0.2 | 0.130 | 0.253 | 0.222 | 0.033 |
+| ota1_gain (dB) | int1_ac | extracted | at least 60 | 70.8 | 70.7 | 71.2 | 70.4 |
+| ota1_pm (deg) | int1_ac | extracted | at least 55 | 89.2 | 94.6 | 97.3 | 84.2 |
+| ota1_cm_pm (deg) | int1_ac | extracted | at least 45 | 86.7 | 87.8 | 85.2 | 85.9 |
+| ota1_tail (V), project | int1_ac | extracted | at least 0.3 | 0.735 | 0.514 | 0.398 | 1.004 |
+| ota1_pair (V), project | int1_ac | extracted | at least 0.2 | 0.523 | 0.567 | 0.639 | 0.446 |
 | ota2_gain (dB) | int2_ac | extracted | at least 60 | 77.8 | 75.9 | 78.5 | 78.4 |
 | ota2_pm (deg) | int2_ac | extracted | at least 55 | 82.6 | 87.0 | 82.4 | 78.2 |
 | ota2_cm_pm (deg) | int2_ac | extracted | at least 45 | 106.6 | 107.3 | 105.1 | 106.2 |
@@ -108,13 +110,19 @@ The rows of the modulator and both op-amps at the four corners are these.
 The locked labels of the ota2 rows still say schematic, from the time before
 dsm_int2 was drawn; the run simulated its extracted layout. The four drawn
 blocks' own rows are met at every corner with zero DRC errors and an LVS
-match: ota1_pm_extracted (the int1_ac margin above), ota2_pm_extracted (the
-int2_ac margin above), quant_offset_extracted (0 mV at every corner, within
-+-5 mV) and summer_weight_extracted (the summer_tran gain above). The
+match: ota1_pm_extracted and ota1_gain_extracted (the int1_ac figures above),
+ota2_pm_extracted (the int2_ac margin above), quant_offset_extracted (0 mV at
+every corner, within +-5 mV) and summer_weight_extracted (the summer_tran
+gain above). The
 op-amp's input noise over 94 Hz to 4 kHz, an estimate from .noise in the
-integrating phase (ngspice has no periodic noise analysis), is 3.80, 3.90,
-3.74 and 3.62 uV rms at tt, ss_hot, ss_cold and ff_cold (int1_ac,
+integrating phase (ngspice has no periodic noise analysis), is 3.76, 3.91,
+3.71 and 3.57 uV rms at tt, ss_hot, ss_cold and ff_cold (int1_ac,
 extracted).
+
+signoff/dsm_int1.toml also runs int1_ac at ff_hot (fast transistors, 1.98 V,
+85 C, passives low), where the virtual grounds sit lowest and the pair's
+threshold is lowest. There ota1's gain is 69.1 dB and its phase margin
+83.1 deg (int1_ac, ff_hot, extracted block, same CI run).
 
 The quantizer's decision time is the tightest figure, 2.96 ns at ss_cold
 against its 3 ns row. The summer's gain is about 6 % below the schematic's
@@ -123,7 +131,7 @@ loop signs and first-stage margins, input TG on-resistance, clock timing,
 quantizer offset and held decisions, bias levels, trim LSB) are met at every
 corner, and the mismatch rows (20 fixed-seed samples at tt) give a quantizer
 offset sigma of 3.72 mV on the extracted quantizer and first-stage CM errors
-from -8.1 to +9.6 mV. build/signoff/dsm/spec/table.md of a run lists them.
+from -8.3 to +9.6 mV. build/signoff/dsm/spec/table.md of a run lists them.
 
 ### 2.2 Offset and trim
 
@@ -133,40 +141,41 @@ table below gives its rows.
 
 | row | limit | figure |
 |---|---|---|
-| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.596 |
-| offset_untrimmed: sigma of 40 samples (mV) | reported | 1.905 |
-| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, worst (mV) | reported | 0.183 |
-| offset_temp_drift: 27 C to 0 and 85 C, worst (mV) | reported | 0.225 |
+| offset_trimmed: worst of 40 samples (mV) | at most 1.5 | 0.572 |
+| offset_untrimmed: sigma of 40 samples (mV) | reported | 1.931 |
+| offset_supply_drift: 1.8 V to 1.62 and 1.98 V, largest of 40 samples (mV) | reported | 0.235 |
+| offset_temp_drift: 27 C to 0 and 85 C, largest of 40 samples (mV) | reported | 0.277 |
 
 ### 2.3 Runs outside CI
 
 Each block's shortest bench was run at five crossing corners (make crossings),
-int2_ac, summer_tran and quant again on the drawn blocks, and the input
-switches' sine record and 0.9 V DC runs of the whole modulator were made once
-(make records), the last at ss_hot (1.62 V, 85 C) with every signal-path
-block drawn. No row was missed at a crossing. doc/crossings.rst gives the
-figures, with the x1 and x2 peaks of the ss_hot run (0.54 and 0.90 V) against
-the op-amps' measured output ranges at that corner (0.95 and 0.99 V). The
+int1_ac again on the layout with the input pair's bodies on vdd, and int2_ac,
+summer_tran and quant again on the drawn blocks. int1_ac was also run at the
+twelve crossings of both supply ends and both temperature ends with each
+process (make int1-corners), where ota1's gain is at least 69.1 dB (ff,
+1.98 V, 85 C) and its margin at least 83.1 deg. The input switches' sine
+record and the 0.9 V DC runs of the whole modulator were made once (make
+records), the 0.9 V DC runs with every signal-path block drawn. No row was
+missed at a crossing. doc/crossings.rst gives the figures, with the x1 and x2
+peaks of the 0.9 V DC run at ss_hot (1.62 V, 85 C, 0.50 and 0.74 V) against
+the op-amps' measured output ranges at that corner (0.986 and 0.989 V). The
 model's long records (SNDR against level at tt and ss_hot, idle tones over
 small DC inputs, the -1 dBFS spectrum) are in doc/model_records.rst, made by
-python/model_records.py (make model-records) from parameter files equal to
-those of the model bench in the CI run of commit 3e8f1e8. The model clips
-each op-amp's output at its measured range, so at -1 dBFS x2 peaks at 0.87 V
-against a range of 1.31 V at tt (82.7 dB), and only 0 dBFS overloads the
+python/model_records.py (make model-records) from the parameter files that
+the model bench wrote in the CI run of commit 19d3afb. The model clips each
+op-amp's output at its measured range, so at -1 dBFS x2 peaks at 0.84 V
+against a range of 1.31 V at tt (82.8 dB), and only 0 dBFS overloads the
 loop. doc/datasheet.rst is the datasheet, with plots drawn by
 python/plot_datasheet.py from that run's folder.
 
 ### 2.4 Simulation time
 
 CI holds two budgets: at most 30 minutes of wall time on 8 cores and at most
-150 CPU-minutes in all. The clean-clone CI run of commit 3e8f1e8 (`bash
-.ci/run` with an empty HOME, nothing else running) took 1096 s (18.3 minutes)
-of wall time and 105.2 CPU-minutes (6225 s user and 86 s system, from
+150 CPU-minutes in all. The clean-clone CI run of commit 19d3afb (`bash
+.ci/run` with an empty HOME, nothing else running) took 1144 s (19.1 minutes)
+of wall time and 105.8 CPU-minutes (6262 s user and 86 s system, from
 /usr/bin/time). The four drawn blocks' configurations run beside the
-modulator's, whose rows took 12.7 minutes and its three faults 5.0 minutes.
-The clean-clone CI run of commit 3e537c1, which changed only documents, plots
-and a message of make run, gave the same figures in 1217 s (20.3 minutes) and
-117.2 CPU-minutes.
+modulator's, whose rows took 13.5 minutes and its three faults 5.1 minutes.
 
 The levers were `.options klu` in every transient deck without .noise, a
 20 ns step cap in mod_dc and agreement (15 % less CPU than the 10 ns cap,
@@ -175,17 +184,20 @@ after each clk fall, without which the extracted quantizer's latch fell back
 in some steps (doc/failures.rst). mod_startup runs at trtol 7 for its 10 mV
 window. The table below gives the longest runs, one ngspice thread each.
 
-| run | CPU (signoff sim, other runs sharing the cores) | wall in the CI run |
+| run | CPU (signoff sim, nine single-thread runs on the 8 cores) | wall in the CI run |
 |---|---|---|
-| mod_dc, 288 cycles, tt | 3.5 to 3.6 min (210 and 218 s) | 3.8 min |
-| mod_dc, 288 cycles, ff_cold | | 11.8 min |
-| mod_startup, 96 cycles, tt / ff_cold | 1.8 / 3.4 min | 2.4 / 3.9 min |
-| agreement, 264 cycles at tt with its model run | | 5.4 min |
-| model bench, tt or ss_hot | | 5.7 min |
-| trim, one sample | | 40 s |
+| mod_dc, 288 cycles, tt | 4.5 min (267 s) | 3.5 min |
+| mod_dc, 288 cycles, ff_cold | | 13.3 min |
+| mod_startup, 96 cycles, tt / ff_cold | 2.4 / 4.4 min | 2.1 / 3.9 min |
+| agreement, 264 cycles at tt with its model run | | 5.1 min |
+| model bench, tt / ss_hot | | 5.3 / 5.5 min |
+| trim, one sample | | 39 to 51 s |
 
-mod_dc at tt thus takes under the 4 minutes of CPU that the plan sets for a
-288-cycle run. Before these levers it took 5.9 minutes with dsm_int1 alone
+The CPU column was measured with /usr/bin/time while the model records and
+two other benches shared the cores, which slows each thread. In the CI run
+mod_dc at tt took 3.5 minutes of wall time as one thread, which bounds its
+CPU time there under the 4 minutes that the plan sets for a 288-cycle run.
+Before these levers it took 5.9 minutes with dsm_int1 alone
 drawn, and mod_dc at ff_cold 21 minutes.
 
 ### 2.5 Model and logic
@@ -204,9 +216,9 @@ these.
 
 | row | bench | netlist | limit | figure |
 |---|---|---|---|---|
-| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | 87.94 |
-| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | 88.27 |
-| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | 4.57 |
+| sndr_slow: SNDR, -6 dBFS 1 kHz, ss_hot (dB) | model | model | at least 80 | 87.68 |
+| sndr_typ: the same at tt, stretch (dB) | model | model | at least 86 | 87.95 |
+| model_agreement: x1 RMS, model against dsm_top at tt (%) | agreement | model and extracted | at most 10 | 1.89 |
 | logic_bench: failures | logic_bench | RTL and model | 0 | 0 |
 | logic_reset: unknown outputs after reset | logic_reset | RTL | 0 | 0 |
 | logic_route: routing violations | logic_flow | sky130hd | 0 | 0 |
@@ -217,7 +229,7 @@ Three faults are planted by the faults check: tests/faults/tgl_pmos_gate.patch
 (input TG's PMOS gate on the wrong phase, caught by input_tg_ron),
 tests/faults/summer_x1_unit.patch (one summer x1 unit a side instead of two,
 in the schematic and in the drawn summer, caught by model_agreement at
-10.9 %, just above its 10 % limit) and tests/faults/valid_early.patch (valid
+21.0 % against its 10 % limit) and tests/faults/valid_early.patch (valid
 one cycle early, caught by logic_bench). Two layout faults are caught by LVS:
 tests/faults/layout_ci1_swap.patch in signoff/dsm_int1.toml and
 tests/faults/quant_regen_gate.patch (one regeneration transistor's gate on
@@ -250,9 +262,10 @@ the modulator's), prints signoff/pending, its wall time and its CPU time.
 signoff/records/records.toml adds the crossing corners and the records to the
 modulator's configuration and is not run by CI.
 
-The picture below (doc/mod_dc_tt.png) was drawn by `make run` on a fresh clone
-of commit 3e8f1e8 with an empty HOME (mod_dc, tt, the four drawn blocks
-extracted). The bitstream mean error is 0.170 %, as in the CI run.
+The picture below (doc/mod_dc_tt.png) was drawn by python/plot_run.py, the
+plot of `make run`, from the mod_dc run at tt of the clean-clone CI run of
+commit 19d3afb (the four drawn blocks extracted). Its bitstream mean error is
+0.170 %.
 
 ![x1, x2 and dout of mod_dc at tt](doc/mod_dc_tt.png)
 
