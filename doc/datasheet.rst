@@ -46,8 +46,11 @@ dout           digital out   bitstream, retimed on the clk rise, 1 for +full sca
 valid          digital out   high once the loop has settled after reset
 =============  ============  =================================================
 
-Full scale is the reference difference, 1.0 V differential peak. A code c on
-trim[4:0] moves the input offset by about (16 - c) mV.
+Full scale is the reference difference, 1.0 V differential peak. Each step up
+of the code on trim[4:0] raises the bitstream's mean at zero input by about
+1.16 mV of input (trim, tt, extracted, clean-clone CI run of commit 19d3afb),
+so an offset that the bitstream reads as +V at zero input is nulled by
+lowering the code from 16 by about V / 1.16 mV.
 
 3. Operating conditions
 -----------------------
@@ -116,10 +119,14 @@ setup slack, slow and fast (>= 0 ns)           logic_flow   sky130hd    240.27
 hold slack, slow and fast (>= 0 ns)            logic_flow   sky130hd    0.239
 =============================================  ===========  ==========  ========  ========  ========  ========
 
-The trim and mismatch figures are at tt only, and the logic figures at no
-process corner (the flow times its own slow and fast sky130hd corners with a
-5 % derate). ota1's input noise from 94 Hz to 4 kHz, an estimate from .noise
-in the integrating phase, is 3.76, 3.91, 3.71 and 3.57 uV rms at the four
+The trim and mismatch figures are at tt only. The trim search's DC offset
+bench gives an offset as the input that nulls it, the negative of what the
+bitstream reads at zero input. The trim rows are the magnitude after trim,
+the sigma before trim and the largest change of the trimmed offset, so none
+of them depends on that sign. The logic figures are at no process corner
+(the flow times its own slow and fast sky130hd corners with a 5 % derate).
+ota1's input noise from 94 Hz to 4 kHz, an estimate from .noise in the
+integrating phase, is 3.76, 3.91, 3.71 and 3.57 uV rms at the four
 corners (int1_ac, extracted). At ff_hot, where the virtual grounds sit lowest
 (0.31 V) and the input pair's threshold is lowest, ota1's DC gain is 69.1 dB
 and its phase margin 83.1 deg (int1_ac, extracted, signoff/dsm_int1.toml in

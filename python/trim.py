@@ -23,7 +23,7 @@ BITS = 5
 UNTRIMMED_CODE = 16
 
 # A higher code sinks more of the trim current from trimp, which this bench
-# reads as a lower offset (about -1 mV a code).
+# reads as a lower offset (about -1.2 mV a code).
 SLOPE = -1
 
 

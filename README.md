@@ -7,8 +7,9 @@ band (OSR 256), for a decimator on the same chip. The loop is the
 low-distortion feedforward form, with the input fed forward to a passive
 capacitive summer at the quantizer, so the first integrator carries only
 shaped quantization error. A 5-bit current DAC on the first op-amp's loads
-trims the input offset in 1 mV steps, set in production by a
-successive-approximation search against a DC offset bench.
+trims the input offset in steps of about 1.16 mV of input, set in production
+by a successive-approximation search against a DC offset bench. Each step up
+of the code raises the bitstream's mean at zero input.
 
 ## 1 Block diagram
 
@@ -135,9 +136,15 @@ from -8.3 to +9.6 mV. build/signoff/dsm/spec/table.md of a run lists them.
 
 ### 2.2 Offset and trim
 
-The trim search runs at tt on 40 mismatch samples (trim, tt, extracted). One
-code moves the offset that the DC offset bench reads by about -1 mV. The
-table below gives its rows.
+The trim search runs at tt on 40 mismatch samples (trim, tt, extracted). The
+DC offset bench gives the offset as the input that nulls it, the negative of
+what the bitstream reads at zero input. Each step up of the code lowers that
+figure, and so raises the bitstream's mean at zero input, by about 1.16 mV
+of input. That is the mean of (untrimmed - trimmed) / (16 - code) over the
+35 samples whose code is not 16 (trim, tt, clean-clone CI run of commit
+19d3afb). Single samples give 0.11 to 2.14 mV, since the run prints the
+trimmed offset as a magnitude. The table below gives the trim rows, which are
+magnitudes and a sigma and so do not depend on the sign.
 
 | row | limit | figure |
 |---|---|---|
