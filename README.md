@@ -183,6 +183,12 @@ CI holds two budgets: at most 30 minutes of wall time on 8 cores and at most
 of wall time and 105.8 CPU-minutes (6262 s user and 86 s system, from
 /usr/bin/time). The four drawn blocks' configurations run beside the
 modulator's, whose rows took 13.5 minutes and its three faults 5.1 minutes.
+The clean-clone CI run of commit 223d2aa, which changed only documents and a
+comment, passed the same way in 1801 s (30.0 minutes) and 151.5 CPU-minutes,
+at the edge of both budgets, with every long run 1.2 to 2.1 times slower
+(mod_dc at tt 7.5 minutes). The machine itself had slowed: one trim sample
+without mismatch (signoff sim, nothing else running) took 54.8 s of CPU
+after that run against 44.8 s before it.
 
 The levers were `.options klu` in every transient deck without .noise, a
 20 ns step cap in mod_dc and agreement (15 % less CPU than the 10 ns cap,
